@@ -54,8 +54,8 @@ that covers it in this project.
        core is drawn and extracted.
      - high
      - The first circuit fault sits in the bias cell, which stays schematic,
-       and is meant to be caught by idd_pd on the supply bench. It stays
-       pending while the supply run at ff_hot stops before its figure.
+       and is caught by idd_pd on the supply bench, whose PD current is taken
+       after an active stretch.
      - faults check of signoff/baritone.toml
    * - R5
      - About 420 MOS with a transmission gate on every switch cost 3.4 s a
@@ -88,9 +88,12 @@ that covers it in this project.
    * - R9
      - The PD figure leaves out ctrl, which runs in d_cosim.
      - medium
-     - The supply bench holds ctrl as its Yosys-mapped netlist in the kit's
-       standard-cell SPICE.
-     - supply bench
+     - The supply bench adds ctrl's own current from a copy of its
+       Yosys-mapped netlist in the kit's standard-cell SPICE, simulated in a
+       deck of its own from the same CLK and PD sources and loaded like ctrl
+       in the macro. The mapped view as the macro's own ctrl, or beside the
+       macro in one deck, stopped ngspice at CLK and PD edges.
+     - supply bench (rows idd_active and idd_pd)
    * - R10
      - The analog configuration was read to need a locked limits file.
      - rejected

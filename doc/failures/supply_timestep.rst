@@ -62,8 +62,105 @@ listed below.
 
 Every stop fell on a CLK edge, and the node that ngspice named changed from
 run to run (the IBIAS line, the VCM source resistor, CLK, inner nets of the
-mapped ctrl), so the series meters are not the cause. A clock edge of 10 ns stopped at the
-first timepoint. The supply deck now sets the 5 ns maximum step. It has run
-once, at tt and 27 C outside CI, and the other corners and mismatch sample 8
-(which would cost about three times its present run time with that step) are
-still to be run.
+mapped ctrl), so the series meters are not the cause. A clock edge of 10 ns
+stopped at the first timepoint.
+
+4. Fallback: the co-simulated ctrl with a mapped copy beside it
+===============================================================
+
+Three recorded attempts did not find the cause, so the supply bench now runs
+the macro with the co-simulated ctrl and takes ctrl's own current from a copy
+of ctrl mapped to kit cells, alone in the same deck, driven by the same CLK
+and PD, loaded by four level shifters of the clkgen kind and the READY pin
+load, on a VDDD meter of its own. The record is 55 periods: PD to 2.25 T, an
+active stretch (current averaged over 12 T to 20 T), PD entered at 20.25 T,
+a second release at 32.25 T and PD entered again at 43.25 T, so that the two
+entries find the chopper in opposite states. Each PD current is averaged over
+six whole periods from 6 T after its entry.
+
+Each line below is one scratch run of that deck at tt and 27 C (schematic,
+one thread, ngspice 45), one change at a time against the first line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - the deck as described, no maximum step
+     - stopped at 66.4068 us, 17 periods plus 0.55 ns into the CLK rise,
+       "cause unrecorded", after 11 Newton attempts of 101 iterations each
+       (1,111 iterations at the last timepoint), 14,838 timepoints, 302 s.
+       The same deck at tt and 85 C ran all 55 periods (33,083 timepoints,
+       669 s, 12.2 s a period): 0.417 mA active, 0.087 uA in PD after both
+       entries, CH1 low at the first entry and high at the second
+   * - ``.option noconvlimit`` (no XSPICE limiting of code-model inputs)
+     - the same stop at the same timepoint, so the input limiting of the
+       bridges is not involved
+   * - the copy on a CLK source of its own, same waveform and 50 Ohm
+     - ran past 17 periods and stopped at 79.1025 us, 0.9 ns into the PD
+       rise, at the copy's own clock net, so the stop lies in the copy and
+       moves with its drive
+   * - ``.option pivrel=0.1``, then ``pivrel=0.9``
+     - stopped at the PD rise at 79.1025 us, then at the CLK rise at
+       10.0 periods
+   * - every node saved at the stop (``write`` after the aborted tran)
+     - the last accepted points lie at the CLK edge and 0.2 ns and 0.6 ns
+       after it; the nets that moved most are CLK and the internal gate
+       nodes of the copy's lv MOS that CLK drives, and no net of the macro
+       moved more than them
+   * - the copy alone with its loads, 60 periods, no macro
+     - ran through: 14,105 timepoints, 120 s, 2.0 s a period
+
+The copy alone ran at tt and the macro with the co-simulated ctrl runs, but
+the two in one matrix stop at CLK and PD edges that reach the copy. One
+reading, not tested, is that the matrix then spans too wide a range of
+conductances and capacitances for Newton to settle the fast nets of the kit
+cells; this note claims no more than the runs above.
+
+5. Two decks, added
+===================
+
+The supply bench is now a command bench (scripts/supply_bench.py) that runs
+two decks under signoff's header and netlist for the corner and adds their
+currents: benches/supply.sp, the macro with the co-simulated ctrl, and
+benches/supply_ctrl.sp, the mapped copy with its loads, from the same CLK
+and PD sources (benches/clock.spice and benches/supply_pd.spice). The macro
+deck ran all 55 periods at tt, ss_cold and ff_hot, at their own temperature
+and at 85 C (scratch runs through ``signoff sim``, schematic, ideal PD
+source), at about 3.6 s of CPU a period at tt, a fifth of the cost with the
+copy in the same matrix.
+
+The copy alone still stops at some corners. Each line is one scratch run of
+benches/supply_ctrl.sp under the corner's header (schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - ideal PD source, ff_hot
+     - stopped at the PD rise at 20.25 T (79.1022 us)
+   * - as above with abstol 1e-9, or with backward Euler (maxord 1)
+     - both ran past the PD rise (to 80 us)
+   * - PD through 50 Ohm, as CLK, at each corner
+     - ran all 55 periods at tt, tt and 85 C, and ff_hot (about 140 s
+       each, 2.6 s a period); stopped at the CLK rise at exactly 10 T at
+       ss_cold and at ss_cold and 85 C
+   * - as above with vntol 1e-5
+     - ran 60 us at ss_cold, stopped at exactly 10 T at ss_cold and 85 C,
+       and with the ideal PD source still stopped at the PD rise at ff_hot
+   * - CLK low level at +1 mV, then -1 mV (ss_cold and 85 C)
+     - stopped at 3 T plus 0.8 ns, then at 10 T: the stop does not need
+       CLK to sit at exactly 0 V
+   * - a 5 ns maximum step, ideal PD source
+     - stopped at tt (PD rise at 20.25 T), at tt and 85 C (18.5 T) and at
+       ss_cold (12 T); tt and tt at 85 C ran without it (PD through
+       50 Ohm), so the maximum step is no fix for the copy alone
+
+Every stop of the copy falls on a rising edge of CLK or PD, in the first
+nanosecond, at a net of the kit cells that the edge drives. The bench keeps
+PD through 50 Ohm, as CLK, because a driver has an output resistance and the
+change removed the ff_hot stop. The ss_cold stop is open: the supply bench
+gives no figure at ss_cold, and the pending list says so.

@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# supply_bench.py  supply bench: the macro deck and the ctrl deck, added
+# ----------------------------------------------------------------------------
+# Runs benches/supply.sp (the macro with the co-simulated ctrl) and
+# benches/supply_ctrl.sp (ctrl mapped to kit cells, on its own, from the same
+# CLK and PD) in ngspice, each under signoff's header and netlist for the
+# corner, and prints the pin currents of the two added:
+#
+#   idd_ma        active current, 12 T to 20 T
+#   ipd_ua        PD current, the worse of the two PD windows
+#   ipd_first_ua, ipd_second_ua   each PD window
+#
+# It starts in the project's root and works in $SIGNOFF_DIR. It exits non-zero
+# when a simulation fails or a figure is missing. Each deck's own figures are
+# printed too.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+DECKS = {
+    "macro": ("benches/supply.sp",
+              ["macro_active_ma", "macro_pd_first_ua", "macro_pd_second_ua",
+               "macro_pd_vcm_ua", "macro_active_vdd_ma", "pd_ch1_step_v"]),
+    "ctrl": ("benches/supply_ctrl.sp",
+             ["ctrl_active_ua", "ctrl_pd_first_ua", "ctrl_pd_second_ua"]),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURES = ("timestep too small", "simulation(s) aborted", "no such vector",
+            "out of interval", "failed!", "is not available")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def compose(deck, header, netlist, variables):
+    """The deck under its title, with signoff's header and netlist, and each
+    $NAME of variables put in, also in the files that it includes where one
+    holds such a name (d_cosim's path to the compiled ctrl)."""
+    lines = Path(deck).read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(substitute(words[1], variables)).resolve()
+            if not path.is_file():
+                raise BenchError(f"{deck}: no file {path} to include")
+            text = path.read_text(errors="replace")
+            if any("$" + name in text for name in variables):
+                body.append(substitute(text, variables))
+                continue
+            line = f".include {path}"
+        body.append(substitute(line, variables))
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def substitute(text, variables):
+    for name, value in variables.items():
+        text = text.replace("$" + name, value)
+    left = re.search(r"\$[A-Z_]+", text)
+    if left:
+        raise BenchError(f"no value for {left.group(0)}")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Reading a run
+# ----------------------------------------------------------------------------
+
+def figures(log, wanted):
+    """The named figures that a run printed as 'name = number'."""
+    lowered = log.lower()
+    for failure in FAILURES:
+        if failure in lowered:
+            raise BenchError(f"the run reports '{failure}'")
+    found = {}
+    for line in log.split("\n"):
+        match = FIGURE.match(line)
+        if match and match.group(1) in wanted:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"not a number: '{line.strip()}'") from None
+            if not math.isfinite(value):
+                raise BenchError(f"not finite: '{line.strip()}'")
+            found[match.group(1)] = value
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError("no figure " + ", ".join(missing))
+    return found
+
+
+def cpu_seconds(log):
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    return float(match.group(1)) if match else None
+
+
+def add(macro, ctrl):
+    """The bench's figures from the two decks' figures."""
+    first = macro["macro_pd_first_ua"] + ctrl["ctrl_pd_first_ua"]
+    second = macro["macro_pd_second_ua"] + ctrl["ctrl_pd_second_ua"]
+    return {
+        "idd_ma": macro["macro_active_ma"] + 1e-3 * ctrl["ctrl_active_ua"],
+        "idd_vdd_ma": macro["macro_active_vdd_ma"],
+        "idd_ctrl_ua": ctrl["ctrl_active_ua"],
+        "ipd_ua": max(first, second),
+        "ipd_first_ua": first,
+        "ipd_second_ua": second,
+        "ipd_vcm_ua": macro["macro_pd_vcm_ua"],
+        "ipd_ctrl_ua": max(ctrl["ctrl_pd_first_ua"], ctrl["ctrl_pd_second_ua"]),
+        "pd_ch1_step_v": macro["pd_ch1_step_v"],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def run(name, deck, wanted, header, netlist, folder, variables):
+    text = compose(deck, header, netlist, variables)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", str(path)], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}, see {name}.log")
+    try:
+        return figures(output, wanted), cpu_seconds(output)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}, see {name}.log") from None
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        folder = Path(environment("SIGNOFF_DIR"))
+        variables = {"ROOT": str(Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
+        results = {}
+        for name, (deck, wanted) in DECKS.items():
+            values, cpu = run(name, deck, wanted, header, netlist, folder, variables)
+            results[name] = values
+            # Each deck's own figures go out as it ends, so that a run whose
+            # second deck fails still shows the first one's.
+            for figure, value in values.items():
+                print(f"{figure} = {value:.6g}")
+            if cpu is not None:
+                print(f"{name}_cpu_s = {cpu:.1f}")
+        for name, value in add(results["macro"], results["ctrl"]).items():
+            print(f"{name} = {value:.6g}")
+    except (BenchError, OSError) as error:
+        print(f"supply_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

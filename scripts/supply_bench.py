@@ -31,7 +31,8 @@ DECKS = {
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURES = ("timestep too small", "simulation(s) aborted", "no such vector",
-            "out of interval", "failed!", "is not available")
+            "out of interval", "failed!", "is not available",
+            "unable to open input file", "mismatched xspice/co-simulator")
 
 
 class BenchError(Exception):
@@ -125,6 +126,18 @@ def add(macro, ctrl):
 # Main
 # ----------------------------------------------------------------------------
 
+def project_link(folder, root):
+    """A link in the run folder to the project's root, by a lower-case name.
+    ngspice turns a model's string parameters to lower case, so d_cosim's
+    path to the compiled ctrl must hold no capital letter; the run folder is
+    ngspice's working folder, so the relative name serves."""
+    link = Path(folder) / "project"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(Path(root).resolve(), target_is_directory=True)
+    return link.name
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -153,7 +166,7 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
-        variables = {"ROOT": str(Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
+        variables = {"ROOT": project_link(folder, Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
         results = {}
         for name, (deck, wanted) in DECKS.items():
             values, cpu = run(name, deck, wanted, header, netlist, folder, variables)

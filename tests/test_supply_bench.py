@@ -106,3 +106,21 @@ def test_compose_fails_on_a_missing_include(tmp_path):
     deck.write_text(f"* title\n.include {tmp_path}/none.spice\n.end\n")
     with pytest.raises(BenchError, match="no file"):
         supply_bench.compose(deck, "/h", "/n", {"ROOT": "/project"})
+
+
+def test_a_run_without_the_compiled_ctrl_fails():
+    log = log_of(CTRL, "/tmp/ci.ab/build/ctrl/baritone_ctrl.vvp: Unable to open input file.\n")
+    with pytest.raises(BenchError, match="unable to open"):
+        supply_bench.figures(log, list(CTRL))
+
+
+def test_the_project_link_has_a_lower_case_name(tmp_path):
+    root = tmp_path / "Clone.AbC"
+    (root / "build" / "ctrl").mkdir(parents=True)
+    (root / "build" / "ctrl" / "baritone_ctrl.vvp").write_text("x")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    name = supply_bench.project_link(folder, root)
+    assert name == name.lower()
+    assert (folder / name / "build" / "ctrl" / "baritone_ctrl.vvp").read_text() == "x"
+    assert supply_bench.project_link(folder, root) == name

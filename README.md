@@ -18,7 +18,7 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own clock rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit 0beb0af, 2026-12-23). Every figure comes from the schematic (xschem leaves and hand-written SPICE levels, with estimated wire loads), and none from an extracted layout or the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure. That failure is open, and signoff/pending lists it.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit 3ce330a, 2026-12-23, HOME empty), except the supply rows: in that run the supply decks could not open the compiled ctrl (doc/failures/cosim_path_case.rst), so their figures come from `signoff sim signoff/baritone.toml supply` after the fix, at tt in a fresh clone at commit cb88fa9 and at ff_hot and ss_cold in the working tree at commit 3ce330a with the same decks. Every figure comes from the schematic (xschem leaves and hand-written SPICE levels, with estimated wire loads), and none from an extracted layout or the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure. That failure is open, and signoff/pending lists it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The table below gives each row of the specification's locked limits and the proj
 | psrr_vdd (worst of 8 samples) | at least 46 dB | samples 1 to 7: 54.0 to 69.8 dB | | | not measured, sample 8 stopped |
 | psrr_gnd (worst of 8 samples) | at least 46 dB | samples 1 to 7: 74.8 to 91.6 dB | | | not measured, sample 8 stopped |
 | wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | met |
-| idd_active | at most 1.0 mA | not measured | | | open |
-| idd_pd (85 C) | at most 1 uA | 0.080 uA | 0.019 uA | 0.428 uA before the stop | open at ff_hot |
+| idd_active | at most 1.0 mA | 0.441 mA | | | met, tt only by the limits |
+| idd_pd (85 C, after an active stretch) | at most 1 uA | 0.087 uA | not measured | 0.475 uA | open at ss_cold |
 | stability_dm (worst integrator) | at least 60 deg | 67.8 deg | 76.8 deg | 60.7 deg | met |
 | stability_cm (worst integrator) | at least 45 deg | 67.5 deg | 61.7 deg | 74.4 deg | met |
 | logic_bench | 0 failures | 0 | | | met |
@@ -39,8 +39,9 @@ The table below gives each row of the specification's locked limits and the proj
 | clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | met |
 | chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | met |
 | chop_missed (project) | 0 | 0 | 0 | 0 | met |
+| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | not measured | 3.6 V | open at ss_cold |
 
-The supply runs at 85 C that did finish read 0.417 mA (tt) and 0.410 mA (ss_cold) of active current. The idd_active row itself is taken at tt and 27 C, where the run stopped. After that CI run the supply deck was given a 5 ns maximum timestep, and one run of it at tt and 27 C outside CI (schematic) read 0.441 mA active and 0.027 uA in PD. No CI run has used that deck yet. The rows of the model (dynamic_range, model_gain, chopper_noise) and of the logic flow (slack_setup, slack_hold, route_drc) have no bench yet. The clock rows also held at the four crossing corners of signoff/crossings.toml (smallest gap 43.2 ns at sf_cold_hv, SIGNOFF PASS). That run was made in the working tree before xtrtol and itl4 were set, and CI has not run that configuration yet.
+The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). Of the PD current at ff_hot, 0.423 uA is the mapped ctrl's leakage and 0.051 uA the macro's; the current out of VCM in PD is 0.0003 uA at tt and 85 C. At ss_cold the mapped ctrl stops ngspice at a CLK edge, so that corner has no supply figure. The rows of the model (dynamic_range, model_gain, chopper_noise) and of the logic flow (slack_setup, slack_hold, route_drc) have no bench yet. The clock rows also held at the four crossing corners of signoff/crossings.toml in the same CI run (smallest gap 43.2 ns at sf_cold_hv, SIGNOFF PASS).
 
 ## 3. Pins
 
@@ -59,7 +60,7 @@ The macro has the following pins.
 
 ## 4. Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The CI run of section 2 ended in SIGNOFF FAIL, so the macro is not signed off.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The CI run of section 2 ended in SIGNOFF FAIL (the bias fault could catch nothing while idd_pd has no figure at ss_cold), so the macro is not signed off.
 
 The main job runs the response bench at the typical corner:
 
@@ -75,7 +76,7 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11) and, in the co-simulated view of ctrl, five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices. The count comes from `python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice` on the built netlists. The mapped view of ctrl that the supply bench uses holds 44 kit cells, the five output buffers among them.
 
-In the CI run of section 2, signoff ran eight simulations side by side on the eight cores. The response run at tt (257 clock periods, 201,499 timepoints) took 27.3 minutes on one thread, which is 6.4 s a clock period against the 2.9 s budget, with 784 timepoints a period against the 400 assumed. The budget is not met. doc/failures/transient_cost.rst gives the cause found so far. The spec check of the whole run took 56 minutes of wall time, and the whole CI run 72 minutes (450 CPU minutes), within the 120-minute limit but over the 30-minute aim.
+In the CI run of section 2, signoff ran eight simulations side by side on the eight cores. The response run at tt (257 clock periods, 201,498 timepoints) took 29 minutes on one thread, 6.8 s a clock period against the 3 s budget, with 784 timepoints a period. The budget is not met, and doc/failures/transient_cost.rst gives the cause found so far. The other whole-filter runs took 28 to 30 minutes (response at ss_cold and ff_hot, each mismatch sample) and 5 to 6 minutes (wakeup); the supply bench took 236 s for its macro deck (55 periods, 4.3 s a period, PD periods included) and 186 s for its ctrl deck at tt, in the fresh-clone `signoff sim` run named above. The spec check of the CI run took 66 minutes of wall time, while one supply run hung until its 30-minute time-out, and the whole CI run 74 minutes (439 CPU minutes), within the 120-minute limit but over the 30-minute aim.
 
 ## 6. Repository
 

@@ -54,8 +54,9 @@ that covers it in this project.
        core is drawn and extracted.
      - high
      - The first circuit fault sits in the bias cell, which stays schematic,
-       and is caught by idd_pd on the supply bench, whose PD current is taken
-       after an active stretch.
+       and is aimed at idd_pd on the supply bench, whose PD current is taken
+       after an active stretch. It stays pending while idd_pd has no figure
+       at ss_cold, where signoff holds that it can catch nothing.
      - faults check of signoff/baritone.toml
    * - R5
      - About 420 MOS with a transmission gate on every switch cost 3.4 s a

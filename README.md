@@ -18,7 +18,7 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit 3ce330a, 2026-12-23, HOME empty), except the supply rows: in that run the supply decks could not open the compiled ctrl (doc/failures/cosim_path_case.rst), so their figures come from `signoff sim signoff/baritone.toml supply` after the fix, at tt in a fresh clone at commit cb88fa9 and at ff_hot and ss_cold in the working tree at commit 3ce330a with the same decks. Every figure comes from the schematic (xschem leaves and hand-written SPICE levels, with estimated wire loads), and none from an extracted layout or the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure. That failure is open, and signoff/pending lists it.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit 3ce330a, 2026-12-23, HOME empty), except the supply rows: in that run the supply decks could not open the compiled ctrl (doc/failures/cosim_path_case.rst), so their figures come from the supply runs of a second fresh-clone CI run after the fix (`.ci/run` at commit cbe3a7a, HOME empty), which read the same values at tt as `signoff sim` had. Every figure comes from the schematic (xschem leaves and hand-written SPICE levels, with estimated wire loads), and none from an extracted layout or the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure. That failure is open, and signoff/pending lists it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11) and, in the co-simulated view of ctrl, five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices. The count comes from `python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice` on the built netlists. The mapped view of ctrl that the supply bench uses holds 44 kit cells, the five output buffers among them.
 
-In the CI run of section 2, signoff ran eight simulations side by side on the eight cores. The response run at tt (257 clock periods, 201,498 timepoints) took 29 minutes on one thread, 6.8 s a clock period against the 3 s budget, with 784 timepoints a period. The budget is not met, and doc/failures/transient_cost.rst gives the cause found so far. The other whole-filter runs took 28 to 30 minutes (response at ss_cold and ff_hot, each mismatch sample) and 5 to 6 minutes (wakeup); the supply bench took 236 s for its macro deck (55 periods, 4.3 s a period, PD periods included) and 186 s for its ctrl deck at tt, in the fresh-clone `signoff sim` run named above. The spec check of the CI run took 66 minutes of wall time, while one supply run hung until its 30-minute time-out, and the whole CI run 74 minutes (439 CPU minutes), within the 120-minute limit but over the 30-minute aim.
+In the CI run of section 2, signoff ran eight simulations side by side on the eight cores. The response run at tt (257 clock periods, 201,498 timepoints) took 29 minutes on one thread, 6.8 s a clock period against the 3 s budget, with 784 timepoints a period. The budget is not met, and doc/failures/transient_cost.rst gives the cause found so far. The other whole-filter runs took 28 to 30 minutes (response at ss_cold and ff_hot, each mismatch sample) and 5 to 6 minutes (wakeup); the supply bench took 171 s for its macro deck (55 periods, 3.1 s a period, PD periods included) and 146 s for its ctrl deck at tt, in the second CI run named above. The spec check of the CI run took 66 minutes of wall time, while one supply run hung until its 30-minute time-out, and the whole CI run 74 minutes (439 CPU minutes), within the 120-minute limit but over the 30-minute aim.
 
 ## 6. Repository
 

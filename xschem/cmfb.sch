@@ -6,133 +6,221 @@ S {}
 E {}
 T {----------------------------------------------------------------------------
 cmfb  switched-capacitor common-mode feedback
-----------------------------------------------------------------------------} 0 -260 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=OUTP}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=OUTN}
-C {opin.sym} -300 -160 0 0 {name=p3 lab=CMC}
-C {ipin.sym} -300 -140 0 0 {name=p4 lab=VCM}
-C {ipin.sym} -300 -120 0 0 {name=p5 lab=VCMB}
-C {ipin.sym} -300 -100 0 0 {name=p6 lab=P1}
-C {ipin.sym} -300 -80 0 0 {name=p7 lab=P1B}
-C {ipin.sym} -300 -60 0 0 {name=p8 lab=P2}
-C {ipin.sym} -300 -40 0 0 {name=p9 lab=P2B}
-C {ipin.sym} -300 -20 0 0 {name=p10 lab=RST}
-C {ipin.sym} -300 0 0 0 {name=p11 lab=RSTB}
-C {ipin.sym} -300 20 0 0 {name=p12 lab=PDH}
-C {ipin.sym} -300 40 0 0 {name=p13 lab=PDHB}
-C {iopin.sym} -300 60 0 0 {name=p14 lab=VDD}
-C {iopin.sym} -300 80 0 0 {name=p15 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l1 lab=RAP}
-C {lab_pin.sym} 180 100 0 0 {name=l2 lab=P1}
-C {lab_pin.sym} 220 130 0 1 {name=l3 lab=VCM}
-C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-T {refresh to VCM, node sits at 1.5 V} 260 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 70 0 1 {name=l5 lab=RAP}
-C {lab_pin.sym} 600 100 0 0 {name=l6 lab=P2}
-C {lab_pin.sym} 640 130 0 1 {name=l7 lab=OUTP}
-C {lab_pin.sym} 640 100 0 1 {name=l8 lab=VSS}
-T {refresh to output, tgate for 0.5 to 2.5 V} 680 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 100 0 0 {name=M3 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 130 0 1 {name=l9 lab=RAP}
-C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=P2B}
-C {lab_pin.sym} 1060 70 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=VDD}
-T {refresh to output, tgate for 0.5 to 2.5 V} 1100 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 100 0 0 {name=M4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 130 0 1 {name=l13 lab=RBP}
-C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=P1B}
-C {lab_pin.sym} 1480 70 0 1 {name=l15 lab=VCMB}
-C {lab_pin.sym} 1480 100 0 1 {name=l16 lab=VDD}
-T {refresh to VCMB, node near VDD less 1 V} 1520 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 100 0 0 {name=M5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 130 0 1 {name=l17 lab=RBP}
-C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=P2B}
-C {lab_pin.sym} 1900 70 0 1 {name=l19 lab=CMC}
-C {lab_pin.sym} 1900 100 0 1 {name=l20 lab=VDD}
-T {refresh to CMC, node near VDD less 1 V} 1940 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 1 {name=l21 lab=RAN}
-C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=P1}
-C {lab_pin.sym} 2320 130 0 1 {name=l23 lab=VCM}
-C {lab_pin.sym} 2320 100 0 1 {name=l24 lab=VSS}
-T {refresh to VCM, node sits at 1.5 V} 2360 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 360 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 330 0 1 {name=l25 lab=RAN}
-C {lab_pin.sym} 180 360 0 0 {name=l26 lab=P2}
-C {lab_pin.sym} 220 390 0 1 {name=l27 lab=OUTN}
-C {lab_pin.sym} 220 360 0 1 {name=l28 lab=VSS}
-T {refresh to output, tgate for 0.5 to 2.5 V} 260 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 360 0 0 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 390 0 1 {name=l29 lab=RAN}
-C {lab_pin.sym} 600 360 0 0 {name=l30 lab=P2B}
-C {lab_pin.sym} 640 330 0 1 {name=l31 lab=OUTN}
-C {lab_pin.sym} 640 360 0 1 {name=l32 lab=VDD}
-T {refresh to output, tgate for 0.5 to 2.5 V} 680 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 360 0 0 {name=M9 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 390 0 1 {name=l33 lab=RBN}
-C {lab_pin.sym} 1020 360 0 0 {name=l34 lab=P1B}
-C {lab_pin.sym} 1060 330 0 1 {name=l35 lab=VCMB}
-C {lab_pin.sym} 1060 360 0 1 {name=l36 lab=VDD}
-T {refresh to VCMB, node near VDD less 1 V} 1100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 360 0 0 {name=M10 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 390 0 1 {name=l37 lab=RBN}
-C {lab_pin.sym} 1440 360 0 0 {name=l38 lab=P2B}
-C {lab_pin.sym} 1480 330 0 1 {name=l39 lab=CMC}
-C {lab_pin.sym} 1480 360 0 1 {name=l40 lab=VDD}
-T {refresh to CMC, node near VDD less 1 V} 1520 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 360 0 0 {name=M11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 390 0 1 {name=l41 lab=CMC}
-C {lab_pin.sym} 1860 360 0 0 {name=l42 lab=RSTB}
-C {lab_pin.sym} 1900 330 0 1 {name=l43 lab=RY}
-C {lab_pin.sym} 1900 360 0 1 {name=l44 lab=VDD}
-T {RST precharge of the sense caps} 1940 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 360 0 0 {name=M12 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 390 0 1 {name=l45 lab=RY}
-C {lab_pin.sym} 2280 360 0 0 {name=l46 lab=PDH}
-C {lab_pin.sym} 2320 330 0 1 {name=l47 lab=VCMB}
-C {lab_pin.sym} 2320 360 0 1 {name=l48 lab=VDD}
-T {blocks the precharge during PD} 2360 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 620 0 0 {name=M13 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 650 0 1 {name=l49 lab=CMC}
-C {lab_pin.sym} 180 620 0 0 {name=l50 lab=PDHB}
-C {lab_pin.sym} 220 590 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 220 620 0 1 {name=l52 lab=VDD}
-T {PD parks CMC at VDD, long and narrow for low leakage into CMC} 260 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 620 620 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 590 0 1 {name=l53 lab=CMC}
-C {lab_pin.sym} 620 650 0 1 {name=l54 lab=OUTP}
-T {sense, 0.25 pF, bottom plate on OUTP} 680 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 620 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 590 0 1 {name=l55 lab=CMC}
-C {lab_pin.sym} 1040 650 0 1 {name=l56 lab=OUTN}
-T {sense, 0.25 pF, bottom plate on OUTN} 1100 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 620 0 0 {name=C3 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 1460 590 0 1 {name=l57 lab=RBP}
-C {lab_pin.sym} 1460 650 0 1 {name=l58 lab=RAP}
-T {refresh, equal to sense for half the error a cycle} 1520 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1880 620 0 0 {name=C4 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 1880 590 0 1 {name=l59 lab=RBN}
-C {lab_pin.sym} 1880 650 0 1 {name=l60 lab=RAN}
-T {refresh, equal to sense for half the error a cycle} 1940 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 620 0 0 {name=C5 model=cparasitic C=12.8f spiceprefix=X}
-C {lab_pin.sym} 2300 590 0 1 {name=l61 lab=OUTP}
-C {lab_pin.sym} 2300 650 0 1 {name=l62 lab=VSS}
-T {bottom plate of C1, 5 percent} 2360 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 200 880 0 0 {name=C6 model=cparasitic C=12.8f spiceprefix=X}
-C {lab_pin.sym} 200 850 0 1 {name=l63 lab=OUTN}
-C {lab_pin.sym} 200 910 0 1 {name=l64 lab=VSS}
-T {bottom plate of C2, 5 percent} 260 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 620 880 0 0 {name=C7 model=cparasitic C=12.8f spiceprefix=X}
-C {lab_pin.sym} 620 850 0 1 {name=l65 lab=RAP}
-C {lab_pin.sym} 620 910 0 1 {name=l66 lab=VSS}
-T {bottom plate of C3, 5 percent} 680 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 880 0 0 {name=C8 model=cparasitic C=12.8f spiceprefix=X}
-C {lab_pin.sym} 1040 850 0 1 {name=l67 lab=RAN}
-C {lab_pin.sym} 1040 910 0 1 {name=l68 lab=VSS}
-T {bottom plate of C4, 5 percent} 1100 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1460 880 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1460 850 0 1 {name=l69 lab=CMC}
-C {lab_pin.sym} 1460 910 0 1 {name=l70 lab=VSS}
-T {wire, CMC to the op-amp} 1520 820 0 0 0.18 0.18 {}
+----------------------------------------------------------------------------} -200 -700 0 0 0.5 0.5 {}
+C {iopin.sym} 0 -480 0 1 {name=p1 lab=OUTP}
+C {iopin.sym} 0 480 0 1 {name=p2 lab=OUTN}
+C {opin.sym} 1800 0 0 0 {name=p3 lab=CMC}
+C {ipin.sym} -200 -160 0 0 {name=p4 lab=VCM}
+C {ipin.sym} -200 -130 0 0 {name=p5 lab=VCMB}
+C {ipin.sym} -200 -80 0 0 {name=p6 lab=P1}
+C {ipin.sym} -200 -50 0 0 {name=p7 lab=P1B}
+C {ipin.sym} -200 -20 0 0 {name=p8 lab=P2}
+C {ipin.sym} -200 10 0 0 {name=p9 lab=P2B}
+C {ipin.sym} -200 60 0 0 {name=p10 lab=RST}
+C {ipin.sym} -200 90 0 0 {name=p11 lab=RSTB}
+C {ipin.sym} -200 140 0 0 {name=p12 lab=PDH}
+C {ipin.sym} -200 170 0 0 {name=p13 lab=PDHB}
+C {iopin.sym} 1300 -180 3 0 {name=p14 lab=VDD}
+C {iopin.sym} -200 220 0 1 {name=p15 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -280 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -400 2 1 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -400 0 0 {name=M3 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -160 2 1 {name=M4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -160 2 1 {name=M5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 280 2 1 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 400 2 1 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 160 0 0 {name=M9 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 160 0 0 {name=M10 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 60 2 1 {name=M11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 180 2 1 {name=M12 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -60 0 0 {name=M13 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -60 2 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 60 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 -280 2 0 {name=C3 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 280 0 0 {name=C4 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 680 0 0 {name=C5 model=cparasitic C=12.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 680 0 0 {name=C6 model=cparasitic C=12.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 680 0 0 {name=C7 model=cparasitic C=12.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1160 680 0 0 {name=C8 model=cparasitic C=12.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 680 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+T {RST is not used, as the precharge switch
+is a PMOS on RSTB.} -200 300 0 0 0.2 0.2 {}
+T {refresh to output,
+tgate for 0.5 to 2.5 V} 880 -425 0 0 0.18 0.18 {}
+T {refresh to output,
+tgate for 0.5 to 2.5 V} 880 375 0 0 0.18 0.18 {}
+T {refresh to VCM,
+node sits at 1.5 V} -60 -305 0 0 0.18 0.18 {}
+T {refresh to VCM,
+node sits at 1.5 V} -60 255 0 0 0.18 0.18 {}
+T {refresh to VCMB,
+node near VDD less
+1 V} 160 -185 0 0 0.18 0.18 {}
+T {refresh to VCMB,
+node near VDD less
+1 V} 160 135 0 0 0.18 0.18 {}
+T {refresh to CMC,
+node near VDD less
+1 V} 720 -185 0 0 0.18 0.18 {}
+T {refresh to CMC,
+node near VDD less
+1 V} 720 135 0 0 0.18 0.18 {}
+T {refresh, equal to
+sense for half the
+error a cycle} 420 -310 0 0 0.18 0.18 {}
+T {refresh, equal to
+sense for half the
+error a cycle} 420 250 0 0 0.18 0.18 {}
+T {sense, 0.25 pF,
+bottom plate on
+OUTP} 1040 -150 0 0 0.18 0.18 {}
+T {sense, 0.25 pF,
+bottom plate on
+OUTN} 1040 110 0 0 0.18 0.18 {}
+T {PD parks CMC at VDD,
+long and narrow for
+low leakage into CMC} 1400 -120 0 0 0.18 0.18 {}
+T {RST precharge of
+the sense caps} 1620 45 0 0 0.18 0.18 {}
+T {blocks the
+precharge during
+PD} 1620 165 0 0 0.18 0.18 {}
+T {bottom plate of
+C1, 5 percent} 290 660 0 0 0.18 0.18 {}
+T {bottom plate of
+C2, 5 percent} 610 660 0 0 0.18 0.18 {}
+T {bottom plate of
+C3, 5 percent} 930 660 0 0 0.18 0.18 {}
+T {bottom plate of
+C4, 5 percent} 1250 660 0 0 0.18 0.18 {}
+T {wire, CMC to the
+op-amp} 1570 660 0 0 0.18 0.18 {}
+T {estimated wire loads and bottom plates} 200 580 0 0 0.2 0.2 {}
+N 520 -430 520 -480 {lab=OUTP}
+N 760 -430 760 -480 {lab=OUTP}
+N 520 -370 520 -340 {lab=RAP}
+N 520 -340 760 -340 {lab=RAP}
+N 760 -340 760 -370 {lab=RAP}
+N 200 -310 200 -340 {lab=RAP}
+N 200 -340 520 -340 {lab=RAP}
+N 620 -310 620 -340 {lab=RAP}
+N 620 -250 620 -220 {lab=RBP}
+N 620 -220 620 -190 {lab=RBP}
+N 400 -190 400 -220 {lab=RBP}
+N 400 -220 620 -220 {lab=RBP}
+N 620 -130 620 0 {lab=CMC}
+N 520 430 520 480 {lab=OUTN}
+N 760 430 760 480 {lab=OUTN}
+N 520 370 520 340 {lab=RAN}
+N 520 340 760 340 {lab=RAN}
+N 760 340 760 370 {lab=RAN}
+N 200 310 200 340 {lab=RAN}
+N 200 340 520 340 {lab=RAN}
+N 620 310 620 340 {lab=RAN}
+N 620 250 620 220 {lab=RBN}
+N 620 220 620 190 {lab=RBN}
+N 400 190 400 220 {lab=RBN}
+N 400 220 620 220 {lab=RBN}
+N 620 130 620 0 {lab=CMC}
+N 160 -280 140 -280 {lab=P1}
+N 160 280 140 280 {lab=P1}
+N 480 -400 460 -400 {lab=P2}
+N 480 400 460 400 {lab=P2}
+N 720 -400 700 -400 {lab=P2B}
+N 720 400 700 400 {lab=P2B}
+N 360 -160 340 -160 {lab=P1B}
+N 360 160 340 160 {lab=P1B}
+N 580 -160 560 -160 {lab=P2B}
+N 580 160 560 160 {lab=P2B}
+N 200 -280 210 -280 {lab=VSS}
+N 210 -280 210 -220 {lab=VSS}
+N 200 280 210 280 {lab=VSS}
+N 210 280 210 220 {lab=VSS}
+N 520 -400 530 -400 {lab=VSS}
+N 530 -400 530 -460 {lab=VSS}
+N 520 400 530 400 {lab=VSS}
+N 530 400 530 460 {lab=VSS}
+N 760 -400 770 -400 {lab=VDD}
+N 770 -400 770 -340 {lab=VDD}
+N 760 400 770 400 {lab=VDD}
+N 770 400 770 340 {lab=VDD}
+N 400 -160 410 -160 {lab=VDD}
+N 410 -160 410 -100 {lab=VDD}
+N 400 160 410 160 {lab=VDD}
+N 410 160 410 100 {lab=VDD}
+N 620 -160 630 -160 {lab=VDD}
+N 630 -160 630 -100 {lab=VDD}
+N 620 160 630 160 {lab=VDD}
+N 630 160 630 100 {lab=VDD}
+N 200 -250 200 -220 {lab=VCM}
+N 200 250 200 220 {lab=VCM}
+N 400 -130 400 -100 {lab=VCMB}
+N 400 130 400 100 {lab=VCMB}
+N 0 -480 1000 -480 {lab=OUTP}
+N 1000 -480 1000 -90 {lab=OUTP}
+N 0 480 1000 480 {lab=OUTN}
+N 1000 480 1000 90 {lab=OUTN}
+N 1000 -30 1000 0 {lab=CMC}
+N 1000 30 1000 0 {lab=CMC}
+N 620 0 1800 0 {lab=CMC}
+N 1300 -30 1300 0 {lab=CMC}
+N 1300 -90 1300 -180 {lab=VDD}
+N 1300 -60 1310 -60 {lab=VDD}
+N 1310 -60 1310 -140 {lab=VDD}
+N 1310 -140 1300 -140 {lab=VDD}
+N 1260 -60 1240 -60 {lab=PDHB}
+N 1520 30 1520 0 {lab=CMC}
+N 1520 90 1520 150 {lab=RY}
+N 1480 60 1460 60 {lab=RSTB}
+N 1480 180 1460 180 {lab=PDH}
+N 1520 60 1530 60 {lab=VDD}
+N 1530 60 1530 120 {lab=VDD}
+N 1520 180 1530 180 {lab=VDD}
+N 1530 180 1530 240 {lab=VDD}
+N 1520 210 1520 240 {lab=VCMB}
+C {lab_pin.sym} 140 -280 0 0 {name=l1 lab=P1}
+C {lab_pin.sym} 140 280 0 0 {name=l2 lab=P1}
+C {lab_pin.sym} 460 -400 0 0 {name=l3 lab=P2}
+C {lab_pin.sym} 460 400 0 0 {name=l4 lab=P2}
+C {lab_pin.sym} 700 -400 0 0 {name=l5 lab=P2B}
+C {lab_pin.sym} 700 400 0 0 {name=l6 lab=P2B}
+C {lab_pin.sym} 340 -160 0 0 {name=l7 lab=P1B}
+C {lab_pin.sym} 340 160 0 0 {name=l8 lab=P1B}
+C {lab_pin.sym} 560 -160 0 0 {name=l9 lab=P2B}
+C {lab_pin.sym} 560 160 0 0 {name=l10 lab=P2B}
+C {lab_pin.sym} 210 -220 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 210 220 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 530 -460 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 530 460 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 770 -340 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 770 340 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 410 -100 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 410 100 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 630 -100 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 630 100 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 200 -220 0 0 {name=l21 lab=VCM}
+C {lab_pin.sym} 200 220 0 0 {name=l22 lab=VCM}
+C {lab_pin.sym} 400 -100 0 0 {name=l23 lab=VCMB}
+C {lab_pin.sym} 400 100 0 0 {name=l24 lab=VCMB}
+C {lab_pin.sym} 1240 -60 0 0 {name=l25 lab=PDHB}
+C {lab_pin.sym} 1460 60 0 0 {name=l26 lab=RSTB}
+C {lab_pin.sym} 1460 180 0 0 {name=l27 lab=PDH}
+C {lab_pin.sym} 1530 120 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 1530 240 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 1520 240 0 0 {name=l30 lab=VCMB}
+C {lab_wire.sym} 300 -340 0 0 {name=l31 lab=RAP}
+C {lab_wire.sym} 300 340 0 0 {name=l32 lab=RAN}
+C {lab_wire.sym} 500 -220 0 0 {name=l33 lab=RBP}
+C {lab_wire.sym} 500 220 0 0 {name=l34 lab=RBN}
+C {lab_wire.sym} 1520 120 1 0 {name=l35 lab=RY}
+C {lab_pin.sym} 200 650 0 0 {name=l36 lab=OUTP}
+C {lab_pin.sym} 200 710 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 520 650 0 0 {name=l38 lab=OUTN}
+C {lab_pin.sym} 520 710 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 840 650 0 0 {name=l40 lab=RAP}
+C {lab_pin.sym} 840 710 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 1160 650 0 0 {name=l42 lab=RAN}
+C {lab_pin.sym} 1160 710 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1480 650 0 0 {name=l44 lab=CMC}
+C {lab_pin.sym} 1480 710 0 0 {name=l45 lab=VSS}

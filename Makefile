@@ -9,9 +9,9 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists ladder-check test pytest signoff response clean
+.PHONY: all netlists layout extract ladder-check test pytest signoff response crossing-runs clean
 
-all: netlists ctrl
+all: netlists layout extract ctrl
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -26,6 +26,33 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+CORE_GDS     := build/gds/opamp.gds build/gds/cmfb.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py build/gds
+
+# ----------------------------------------------------------------------------
+# Core extraction, parallel fingers merged
+# ----------------------------------------------------------------------------
+
+EXTRACTED := build/extracted_core/opamp.spice build/extracted_core/cmfb.spice
+
+extract: $(EXTRACTED)
+
+build/extracted_core/%.spice: build/gds/%.gds build/xschem/%.spice scripts/extract_core.py scripts/extract_core.tcl
+	@mkdir -p build/extracted_core
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/extract_core.py $* --gds build/gds/$*.gds \
+	    --schematic build/xschem/$*.spice --out $@
 
 # ----------------------------------------------------------------------------
 # Control logic
@@ -58,6 +85,12 @@ signoff: all
 	done; exit $$status
 
 test: all ladder-check pytest signoff
+
+# Outside CI. The table records every row, failures included, and the run's
+# verdict does not stop the target.
+crossing-runs: all
+	-signoff run signoff/extra/crossing_runs.toml
+	$(PYTHON) scripts/crossing_table.py
 
 clean:
 	rm -rf build

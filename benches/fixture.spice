@@ -47,3 +47,11 @@ Xdut       inp inn outp outn vcm ibias clk pd ready vdd vddd vss baritone
 Cloadp     outp       0         5p
 Cloadn     outn       0         5p
 Cready     ready      0         10f
+
+* Pin loads of the routing that reaches each input pin on the chip
+Cpin_inp   inp        0         0.2p
+Cpin_inn   inn        0         0.2p
+Cpin_vcm   vcm        0         1p
+Cpin_ibias ibias      0         0.2p
+Cpin_clk   clk        0         0.2p
+Cpin_pd    pd         0         0.2p

@@ -139,6 +139,11 @@ iinj3n 0 outn3 dc 0 ac 0
 * The operating point does not converge at reltol=1e-4 with the bench paths,
 * so it and the small-signal runs are made at 1e-3 with more DC iterations.
 option reltol=1e-3 itl1=400
+* The CMFB's switched-capacitor nodes float in the integrating state, and with
+* the extracted core the operating point found a singular matrix there at
+* ss_cold. 1 TOhm from every node to ground gives them a DC path and moves
+* CMC by less than 0.2 mV.
+option rshunt=1e12
 * A failed operating point falls back to a transient one that has not
 * settled and leaves CMC some 10 mV off VCMB, against a few uV when it
 * converges. The CMC check is therefore held at 1 mV.

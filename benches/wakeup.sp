@@ -19,7 +19,7 @@ Vcommon    common     0         1.5
 Vtonep     srcp       common    sin(0 0.35 1k)
 Vtonen     srcn       common    sin(0 -0.35 1k)
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(ready) v(xdut.rst)
 
 .control
 set wr_singlescale
@@ -27,6 +27,6 @@ set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
 tran 100n 219u uic
-wrdata wakeup.txt v(outp) v(outn)
+wrdata wakeup.txt v(outp) v(outn) v(ready) v(xdut.rst)
 .endc
 .end

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module baritone_ctrl #(
-    parameter int READY_EDGES = 16
+    parameter int READY_EDGES = 10
 ) (
     input  logic clk,
     input  logic pd,

@@ -6,7 +6,7 @@
 module tb_baritone_ctrl;
 
     localparam real PERIOD      = 3906.25;
-    localparam int  READY_EDGES = 16;
+    localparam int  READY_EDGES = 10;
     localparam real SETTLE      = 5.0;
 
     logic clk = 1'b0;

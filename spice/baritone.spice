@@ -23,4 +23,11 @@ Xbias      IBIAS IBP1 IBP2 IBP3 PDH PDHB VDD VSS bias
 Xladder    INP INN OUTP OUTN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
 +          CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP1 IBP2 IBP3 VDD VSS ladder
 
+* pin wire estimates (the inputs and outputs carry theirs in the ladder)
+xw_vcm     VCM   VSS cparasitic C=20f
+xw_ibias   IBIAS VSS cparasitic C=10f
+xw_clk     CLK   VSS cparasitic C=10f
+xw_pd      PD    VSS cparasitic C=10f
+xw_ready   READY VSS cparasitic C=5f
+
 .ends baritone

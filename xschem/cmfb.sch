@@ -39,11 +39,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -60 2 0 {name=C1 model=cap_cmim w=13u l=13u m=1 
 C {sg13g2_pr/cap_cmim.sym} 1000 60 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -280 2 0 {name=C3 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 280 0 0 {name=C4 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 680 0 0 {name=C5 model=cparasitic C=12.8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 520 680 0 0 {name=C6 model=cparasitic C=12.8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 680 0 0 {name=C7 model=cparasitic C=12.8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1160 680 0 0 {name=C8 model=cparasitic C=12.8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1480 680 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
 T {RST is not used, as the precharge switch
 is a PMOS on RSTB.} -200 300 0 0 0.2 0.2 {}
 T {refresh to output,
@@ -86,17 +81,6 @@ the sense caps} 1620 45 0 0 0.18 0.18 {}
 T {blocks the
 precharge during
 PD} 1620 165 0 0 0.18 0.18 {}
-T {bottom plate of
-C1, 5 percent} 290 660 0 0 0.18 0.18 {}
-T {bottom plate of
-C2, 5 percent} 610 660 0 0 0.18 0.18 {}
-T {bottom plate of
-C3, 5 percent} 930 660 0 0 0.18 0.18 {}
-T {bottom plate of
-C4, 5 percent} 1250 660 0 0 0.18 0.18 {}
-T {wire, CMC to the
-op-amp} 1570 660 0 0 0.18 0.18 {}
-T {estimated wire loads and bottom plates} 200 580 0 0 0.2 0.2 {}
 N 520 -430 520 -480 {lab=OUTP}
 N 760 -430 760 -480 {lab=OUTP}
 N 520 -370 520 -340 {lab=RAP}
@@ -214,13 +198,3 @@ C {lab_wire.sym} 300 340 0 0 {name=l32 lab=RAN}
 C {lab_wire.sym} 500 -220 0 0 {name=l33 lab=RBP}
 C {lab_wire.sym} 500 220 0 0 {name=l34 lab=RBN}
 C {lab_wire.sym} 1520 120 1 0 {name=l35 lab=RY}
-C {lab_pin.sym} 200 650 0 0 {name=l36 lab=OUTP}
-C {lab_pin.sym} 200 710 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 520 650 0 0 {name=l38 lab=OUTN}
-C {lab_pin.sym} 520 710 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 840 650 0 0 {name=l40 lab=RAP}
-C {lab_pin.sym} 840 710 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 1160 650 0 0 {name=l42 lab=RAN}
-C {lab_pin.sym} 1160 710 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 1480 650 0 0 {name=l44 lab=CMC}
-C {lab_pin.sym} 1480 710 0 0 {name=l45 lab=VSS}

@@ -53,11 +53,6 @@ C {sg13g2_pr/rppd.sym} 3720 -40 0 0 {name=R3 w=1u l=32u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 4420 -40 0 0 {name=R4 w=1u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3720 60 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4420 60 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1700 640 0 0 {name=C3 model=cparasitic C=68f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2020 640 0 0 {name=C4 model=cparasitic C=68f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2340 640 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2660 640 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2980 640 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
 T {CH1B and CH2B are not used, as the choppers are NMOS switches.} 100 -540 0 0 0.2 0.2 {}
 T {PD pull-up of bias gate,
 minimum size} 1265 -305 0 0 0.18 0.18 {}
@@ -130,17 +125,6 @@ one finger, 1/10
 current} 5185 195 0 0 0.18 0.18 {}
 T {PD pull-up of replica
 gate, minimum size} 5585 -305 0 0 0.18 0.18 {}
-T {bottom plate of
-C1, 5 percent} 1790 620 0 0 0.18 0.18 {}
-T {bottom plate of
-C2, 5 percent} 2110 620 0 0 0.18 0.18 {}
-T {wire, stage-1
-output to chopper} 2430 620 0 0 0.18 0.18 {}
-T {wire, stage-1
-output to chopper} 2750 620 0 0 0.18 0.18 {}
-T {wire, CMC to both
-sources} 3070 620 0 0 0.18 0.18 {}
-T {estimated wire loads and bottom plates} 1700 540 0 0 0.2 0.2 {}
 N 1000 -420 5560 -420 {lab=VDD}
 N 200 420 5200 420 {lab=VSS}
 N 1200 -310 1200 -420 {lab=VDD}
@@ -342,13 +326,3 @@ C {lab_wire.sym} 1970 170 1 0 {name=l34 lab=CMS}
 C {lab_wire.sym} 3560 -100 0 0 {name=l35 lab=G2P}
 C {lab_wire.sym} 5120 60 1 0 {name=l36 lab=X}
 C {lab_wire.sym} 5300 -140 0 0 {name=l37 lab=VCMB}
-C {lab_pin.sym} 1700 610 0 0 {name=l38 lab=OUTP}
-C {lab_pin.sym} 1700 670 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 2020 610 0 0 {name=l40 lab=OUTN}
-C {lab_pin.sym} 2020 670 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 2340 610 0 0 {name=l42 lab=D1A}
-C {lab_pin.sym} 2340 670 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 2660 610 0 0 {name=l44 lab=D1B}
-C {lab_pin.sym} 2660 670 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 2980 610 0 0 {name=l46 lab=CMC}
-C {lab_pin.sym} 2980 670 0 0 {name=l47 lab=VSS}

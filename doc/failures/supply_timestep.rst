@@ -164,3 +164,17 @@ nanosecond, at a net of the kit cells that the edge drives. The bench keeps
 PD through 50 Ohm, as CLK, because a driver has an output resistance and the
 change removed the ff_hot stop. The ss_cold stop is open: the supply bench
 gives no figure at ss_cold, and the pending list says so.
+
+6. Later finding
+================
+
+The whole-filter reproductions of doc/failures/timestep_stops.rst show that
+a stop of this kind is the first failed Newton solve of a run, which ngspice
+does not recover from with the kit's OSDI models at any step or iteration
+limit. That reading fits every stop above, in which the first failed solve
+falls at a fast edge of the kit cells, but it has not been shown on this
+deck, and no change found so far keeps the copy from reaching a failed solve
+at ss_cold. Backward Euler (maxord 1) on the copy's deck alone, through
+``signoff sim`` at ss_cold (-40 C and 85 C) with the macro deck beside it, made the
+copy stop in both runs, at -40 C already at 8.79 us in its first PD stretch, while the macro deck
+ran all 55 periods (CH1 step 3.0 V between the two PD entries).

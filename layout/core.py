@@ -1,0 +1,474 @@
+# ----------------------------------------------------------------------------
+# core.py  op-amp and CMFB layout from the kit's PCells
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KLAYOUT_PYTHON, KLAYOUT_PYTHON + "/pycell4klayout-api/source/python"]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+GRID       = 0.005
+VIA        = 0.19     # Via1 to Via4
+PAD        = 0.31     # Metal1 around a via, 0.09 um2 at least
+LINE       = 0.29     # Metal2 to Metal4 via pads
+WIRE       = 0.20     # Metal2 to Metal4 wires
+TRACK      = 1.00     # Metal3 track pitch
+SPINE      = 1.20     # Metal4 spine pitch
+MARGIN     = 1.20     # row edge to the first track
+DEVICE_GAP = 1.20
+TAP        = 1.0
+GROUP_GAP  = 4.0
+CAP_GAP    = 4.0
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# MOS terminals are drain, gate, source. Each row lists well groups, each a
+# well net (None on the substrate) and its devices left to right. A tap
+# stands between neighbouring devices and at both ends of every group.
+
+def mos(name, kind, drain, gate, source, w, l, ng=1):
+    return dict(name=name, kind=kind, d=drain, g=gate, s=source, w=w, l=l, ng=ng)
+
+
+def res(name, kind, plus, minus, w, l, segments=1):
+    return dict(name=name, kind=kind, a=plus, b=minus, w=w, l=l, segments=segments)
+
+
+def cap(name, top, bottom, w, l):
+    return dict(name=name, kind="cmim", top=top, bottom=bottom, w=w, l=l)
+
+
+def interleave(first, second, units):
+    return [first, second] * units
+
+
+N, P = "sg13_hv_nmos", "sg13_hv_pmos"
+
+# The input pair and the stage-1 loads are split in halves (A B B A), and the
+# input quad has a dummy at each end with every terminal on TAIL. The stage-2
+# devices are interleaved in two-finger units. R1 and R2 are drawn as nine
+# straight segments each, so the extracted netlist keeps most of the delay of
+# their body capacitance, which one kit device would put at its two ends.
+# More segments cost CPU in every whole-filter run for little change.
+OPAMP_ROWS = [
+    [(None, [
+        res("R3", "rppd", "ZP", "G2P", 1, 32),
+        res("R4", "rppd", "ZN", "G2N", 1, 32),
+        res("R1", "rhigh", "CMS", "D1A", 0.5, 680, 9),
+        res("R2", "rhigh", "CMS", "D1B", 0.5, 680, 9),
+    ])],
+    [(None, [
+        mos("M22", N, "G2P", "PDH", "VSS", 1, 0.45),
+        mos("M23", N, "G2N", "PDH", "VSS", 1, 0.45),
+        mos("M5", N, "D1A", "CMS", "VSS", 4, 2),
+        mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
+        mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
+        mos("M5", N, "D1A", "CMS", "VSS", 4, 2),
+        *interleave(
+            mos("M8", N, "OUTP", "G2P", "VSS", 4, 1, 2),
+            mos("M7", N, "OUTN", "G2N", "VSS", 4, 1, 2), 5),
+        mos("M19", N, "X", "CMS", "VSS", 2, 1),
+    ])],
+    [(None, [
+        mos("M15", N, "G2P", "CH1", "D1A", 2, 0.45),
+        mos("M18", N, "G2N", "CH2", "D1A", 2, 0.45),
+        mos("M17", N, "G2P", "CH2", "D1B", 2, 0.45),
+        mos("M16", N, "G2N", "CH1", "D1B", 2, 0.45),
+        mos("M11", N, "GA", "CH1", "INP", 2, 0.45),
+        mos("M14", N, "GA", "CH2", "INN", 2, 0.45),
+        mos("M13", N, "GB", "CH2", "INP", 2, 0.45),
+        mos("M12", N, "GB", "CH1", "INN", 2, 0.45),
+    ])],
+    [("TAIL", [
+        mos("MD1", P, "TAIL", "TAIL", "TAIL", 12, 1),
+        mos("M3", P, "D1A", "GA", "TAIL", 12, 1),
+        mos("M4", P, "D1B", "GB", "TAIL", 12, 1),
+        mos("M4", P, "D1B", "GB", "TAIL", 12, 1),
+        mos("M3", P, "D1A", "GA", "TAIL", 12, 1),
+        mos("MD2", P, "TAIL", "TAIL", "TAIL", 12, 1),
+    ]), ("VCMB", [
+        mos("M21", P, "X", "X", "VCMB", 8, 1),
+    ])],
+    [("VDD", [
+        *interleave(
+            mos("M10", P, "OUTP", "CMC", "VDD", 4, 1, 2),
+            mos("M9", P, "OUTN", "CMC", "VDD", 4, 1, 2), 5),
+        mos("M1", P, "IBP", "IBP", "VDD", 8, 1),
+        mos("M2", P, "TAIL", "IBP", "VDD", 16, 1),
+        mos("M24", P, "IBP", "PDHB", "VDD", 1, 0.4),
+        mos("M25", P, "VCMB", "PDHB", "VDD", 1, 0.4),
+        mos("M20", P, "VCMB", "VCMB", "VDD", 2, 1),
+    ])],
+]
+
+OPAMP_CAPS = [
+    cap("C1", "ZP", "OUTP", 30, 30),
+    cap("C2", "ZN", "OUTN", 30, 30),
+]
+
+OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB VDD VSS"
+
+# Spines left to right. The two halves of the differential path sit on
+# opposite sides, so no P net runs beside its N twin.
+OPAMP_SPINES = """OUTP ZP INP CH1 CH1B PDH IBP VDD CMS VSS X CMC VCMB PDHB CH2 CH2B INN
+                  ZN OUTN GB D1B G2N TAIL G2P D1A GA"""
+OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
+OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
+
+CMFB_ROWS = [
+    [(None, [
+        mos("M1", N, "RAP", "P1", "VCM", 1, 0.45),
+        mos("M2", N, "RAP", "P2", "OUTP", 2, 0.45),
+        mos("M7", N, "RAN", "P2", "OUTN", 2, 0.45),
+        mos("M6", N, "RAN", "P1", "VCM", 1, 0.45),
+    ])],
+    [("VDD", [
+        mos("M3", P, "RAP", "P2B", "OUTP", 4, 0.4),
+        mos("M4", P, "RBP", "P1B", "VCMB", 1, 0.4),
+        mos("M5", P, "RBP", "P2B", "CMC", 1, 0.4),
+        mos("M11", P, "CMC", "RSTB", "RY", 1, 0.4),
+        mos("M12", P, "RY", "PDH", "VCMB", 1, 0.4),
+        mos("M13", P, "CMC", "PDHB", "VDD", 0.5, 2),
+        mos("M10", P, "RBN", "P2B", "CMC", 1, 0.4),
+        mos("M9", P, "RBN", "P1B", "VCMB", 1, 0.4),
+        mos("M8", P, "RAN", "P2B", "OUTN", 4, 0.4),
+    ])],
+]
+
+CMFB_CAPS = [
+    cap("C3", "RBP", "RAP", 13, 13),
+    cap("C1", "CMC", "OUTP", 13, 13),
+    cap("C2", "CMC", "OUTN", 13, 13),
+    cap("C4", "RBN", "RAN", 13, 13),
+]
+
+CMFB_PORTS = "OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B RST RSTB PDH PDHB VDD VSS"
+
+CMFB_SPINES = """OUTP P1 RAP P1B RBP VCM VDD CMC VSS RY VCMB PDH RBN PDHB RAN RST RSTB
+                 P2 P2B OUTN"""
+CMFB_POSITIVE = "OUTP RAP RBP"
+CMFB_NEGATIVE = "OUTN RAN RBN"
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layer[layer]).insert(box)
+        return box
+
+    def square(self, layer, x, y, size):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, x, y, **params):
+        variant = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(snap(x), snap(y))))
+        return variant.dbbox()
+
+    # Metal1 pad and Via1 at (x, y)
+    def via1(self, x, y):
+        self.square("Metal1", x, y, PAD)
+        self.square("Via1", x, y, VIA)
+        self.square("Metal2", x, y, LINE)
+
+    def via2(self, x, y):
+        self.square("Metal2", x, y, LINE)
+        self.square("Via2", x, y, VIA)
+        self.square("Metal3", x, y, LINE)
+
+    def via3(self, x, y):
+        self.square("Metal3", x, y, LINE)
+        self.square("Via3", x, y, VIA)
+        self.square("Metal4", x, y, LINE)
+
+    def via4(self, x, y):
+        self.square("Metal4", x, y, LINE)
+        self.square("Via4", x, y, VIA)
+        self.square("Metal5", x, y, 0.62)
+
+    def vertical(self, layer, x, y1, y2):
+        self.box(layer, x - WIRE / 2, min(y1, y2) - WIRE / 2, x + WIRE / 2, max(y1, y2) + WIRE / 2)
+
+    def horizontal(self, layer, y, x1, x2):
+        self.box(layer, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
+
+# ----------------------------------------------------------------------------
+# Device placement
+# ----------------------------------------------------------------------------
+# Every device returns its pins as (x, y, net, way): "down" pins are wired
+# to the channel below the row, "up" pins to the channel above it.
+
+def place_mos(drawing, device, x):
+    name = "nmosHV" if device["kind"] == N else "pmosHV"
+    w, l, ng = device["w"], device["l"], device["ng"]
+    bbox = drawing.pcell(name, x, 0, w=f"{w}u", l=f"{l}u", ng=ng)
+    finger = w / ng
+    pitch = l + 0.38
+    pins = []
+
+    # source and drain strips
+    for strip in range(ng + 1):
+        sx = x + 0.15 + strip * pitch
+        net = device["s"] if strip % 2 == 0 else device["d"]
+        sy = min(0.25, finger / 2)
+        drawing.via1(sx, sy)
+        pins.append((sx, sy, net, "down"))
+
+    # gate bar above the channel, contact on the first finger
+    gate_left = x + 0.34
+    gate_right = x + 0.34 + (ng - 1) * pitch + l
+    drawing.box("GatPoly", gate_left, finger + 0.18, gate_right, finger + 0.62)
+    gx = gate_left + l / 2
+    gy = finger + 0.40
+    drawing.square("Cont", gx, gy, 0.16)
+    drawing.via1(gx, gy)
+    pins.append((gx, gy, device["g"], "up"))
+    return pins, bbox.right + x, finger + 0.62
+
+
+def place_res(drawing, device, x):
+    w, l, segments = device["w"], device["l"], device["segments"]
+    length = snap(l / segments)
+    pitch = w + 1.6
+    pins = []
+    for segment in range(segments):
+        drawing.pcell(device["kind"], x + segment * pitch, 0, w=f"{w}u", l=f"{length}u")
+
+    # series straps, alternately at the far and the near end
+    bottom, top = -0.28, length + 0.28
+    for segment in range(segments - 1):
+        y = top if segment % 2 == 0 else bottom
+        x1 = x + segment * pitch + w / 2
+        drawing.box("Metal1", x1 - 0.2, y - 0.13, x1 + pitch + 0.2, y + 0.13)
+
+    first = x + w / 2
+    last = x + (segments - 1) * pitch + w / 2
+    end_y = bottom if segments % 2 == 0 else top
+    drawing.via1(first, bottom)
+    drawing.via1(last, end_y)
+    pins.append((first, bottom, device["a"], "down"))
+    pins.append((last, end_y, device["b"], "down" if end_y == bottom else "up"))
+    return pins, x + (segments - 1) * pitch + w + 0.2, length + 0.43
+
+
+def place_tap(drawing, net, well, x):
+    name = "ntap1" if well else "ptap1"
+    drawing.pcell(name, x, 0, w=f"{TAP}u", l=f"{TAP}u")
+    drawing.via1(x + TAP / 2, TAP / 2)
+    return [(x + TAP / 2, TAP / 2, net, "down")], x + TAP
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def place_row(drawing, groups):
+    pins = []
+    x = 0.0
+    top = TAP
+    for well, devices in groups:
+        group_left = x
+        mos_row = devices[0]["kind"] in (N, P)
+        tap_net = well or "VSS"
+        for device in devices:
+            if mos_row:
+                tap_pins, x = place_tap(drawing, tap_net, well, x)
+                pins += tap_pins
+                x += DEVICE_GAP
+            placer = place_mos if mos_row else place_res
+            device_pins, x, height = placer(drawing, device, x)
+            pins += device_pins
+            top = max(top, height)
+            x += DEVICE_GAP
+        if mos_row:
+            tap_pins, x = place_tap(drawing, tap_net, well, x)
+            pins += tap_pins
+
+        # one well and one thick-oxide region per group
+        if mos_row:
+            drawing.box("ThickGateOx", group_left - 0.7, -0.7, x + 0.7, top + 0.2)
+        if well:
+            drawing.box("NWell", group_left - 0.7, -0.7, x + 0.7, top + 0.2)
+        x += GROUP_GAP
+    return pins, x - GROUP_GAP, top
+
+
+def build(layout, name, rows, caps, ports, spines, positive, negative):
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    port_nets = ports.split()
+    spine_order = spines.split()
+
+    # P nets first in each channel, N nets last
+    positive, negative = set(positive.split()), set(negative.split())
+
+    def side(net):
+        return 0 if net in positive else 2 if net in negative else 1
+
+    def stack(nets, y):
+        placed_tracks = {}
+        previous = None
+        for net in sorted(nets, key=side):
+            if previous == 0 and side(net) == 2:
+                y += TRACK
+            placed_tracks[net] = y
+            previous = side(net)
+            y += TRACK
+        return placed_tracks, y
+
+    # rows are drawn in their own cells and placed bottom to top
+    placed = []
+    for index, groups in enumerate(rows):
+        row_cell = layout.create_cell(f"{name}_row{index}")
+        row_pins, right, top = place_row(Drawing(layout, row_cell), groups)
+        placed.append((row_cell, row_pins, right, top))
+
+    # channel tracks: lower half for the pins going up, upper half for down
+    spine_nets = set(port_nets)
+    tracks = []
+    y = 0
+    offsets = []
+    for index in range(len(placed) + 1):
+        up = [] if index == 0 else placed[index - 1][1]
+        down = [] if index == len(placed) else placed[index][1]
+        up_nets = list(dict.fromkeys(net for *_, net, way in up if way == "up"))
+        down_nets = list(dict.fromkeys(net for *_, net, way in down if way == "down"))
+        y += MARGIN
+        channel = {}
+        up_tracks, y = stack(up_nets, y)
+        y += 0.6
+        down_tracks, y = stack(down_nets, y)
+        channel.update({("up", net): ty for net, ty in up_tracks.items()})
+        channel.update({("down", net): ty for net, ty in down_tracks.items()})
+        tracks.append(channel)
+        y += MARGIN - TRACK
+        if index < len(placed):
+            offsets.append(snap(y + 0.8))
+            y += 0.8 + placed[index][3] + 0.4
+
+    # nets on more than one track, or on a cap, get a spine
+    count = {}
+    for channel in tracks:
+        for way, net in channel:
+            count[net] = count.get(net, 0) + 1
+    for entry in caps:
+        spine_nets.update((entry["top"], entry["bottom"]))
+    spine_nets.update(net for net, n in count.items() if n > 1)
+    missing = spine_nets - set(spine_order)
+    if missing:
+        sys.exit(f"{name}: no spine position for {' '.join(sorted(missing))}")
+    spine_order = [net for net in spine_order if net in spine_nets]
+    spine_x = {net: index * SPINE for index, net in enumerate(spine_order)}
+    rows_x = len(spine_order) * SPINE + 3.0
+
+    # rows and their pin wires
+    span = {}
+    for index, (row_cell, row_pins, right, top) in enumerate(placed):
+        base = offsets[index]
+        cell.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(rows_x, base)))
+        for px, py, net, way in row_pins:
+            channel = tracks[index] if way == "down" else tracks[index + 1]
+            ty = channel[(way, net)]
+            drawing.vertical("Metal2", rows_x + px, base + py, ty)
+            drawing.via2(rows_x + px, ty)
+            left, right_x = span.get(ty, (rows_x + px, rows_x + px))
+            span[ty] = (min(left, rows_x + px), max(right_x, rows_x + px))
+
+    # tracks, extended to their spines
+    spine_span = {}
+    for channel in tracks:
+        for (way, net), ty in channel.items():
+            left, right_x = span[ty]
+            if net in spine_x:
+                left = spine_x[net]
+                drawing.via3(left, ty)
+                low, high = spine_span.get(net, (ty, ty))
+                spine_span[net] = (min(low, ty), max(high, ty))
+            right_x = max(right_x, left + 0.6)
+            drawing.horizontal("Metal3", ty, left, right_x)
+
+    # MIM units in a column left of the spines
+    cap_y = 0
+    cap_right = -4.0
+    for entry in caps:
+        w, l = entry["w"], entry["l"]
+        x = cap_right - w
+        drawing.pcell("cmim", x, cap_y, w=f"{w}u", l=f"{l}u")
+
+        # bottom plate on Metal5 along the lower edge
+        bottom_x = spine_x[entry["bottom"]]
+        by = cap_y + 0.3
+        drawing.box("Metal5", x + w, by - 0.3, bottom_x + 0.31, by + 0.3)
+        drawing.via4(bottom_x, by)
+        low, high = spine_span.get(entry["bottom"], (by, by))
+        spine_span[entry["bottom"]] = (min(low, by), max(high, by))
+
+        # top plate on TopMetal1 along the upper edge, down to Metal5
+        top_x = spine_x[entry["top"]]
+        ty = cap_y + l - 0.2 - 0.82
+        drawing.box("TopMetal1", x + w - 2, ty - 0.82, top_x + 0.82, ty + 0.82)
+        drawing.square("TopVia1", top_x, ty, 0.42)
+        drawing.via4(top_x, ty)
+        low, high = spine_span.get(entry["top"], (ty, ty))
+        spine_span[entry["top"]] = (min(low, ty), max(high, ty))
+        cap_y += l + CAP_GAP
+
+    # spines and port labels
+    for net, x in spine_x.items():
+        low, high = spine_span.get(net, (0, 1))
+        high = max(high, low + 1)
+        drawing.vertical("Metal4", x, low, high)
+        if net in port_nets:
+            pin = drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
+            label = pya.DText(net, pya.DTrans(pin.center().x, pin.center().y))
+            cell.shapes(drawing.layer["Metal4.text"]).insert(label)
+            cell.shapes(drawing.layer["Metal4.pin"]).insert(label)
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for name, *plan in (
+        ("opamp", OPAMP_ROWS, OPAMP_CAPS, OPAMP_PORTS, OPAMP_SPINES, OPAMP_POSITIVE, OPAMP_NEGATIVE),
+        ("cmfb", CMFB_ROWS, CMFB_CAPS, CMFB_PORTS, CMFB_SPINES, CMFB_POSITIVE, CMFB_NEGATIVE),
+    ):
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        top = build(layout, name, *plan)
+        top.flatten(True)
+        layout.write(os.path.join(out, f"{name}.gds"))
+        box = top.dbbox()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -6,8 +6,10 @@
 import argparse
 import csv
 import json
+import re
 import subprocess
 import sys
+import tomllib
 from datetime import date
 from pathlib import Path
 
@@ -19,6 +21,33 @@ def read_values(path):
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], {})[record["where"]] = (record["value"], record["unit"])
     return values
+
+
+def read_rows(config):
+    """Figure and bound of every [[spec]] row of a configuration and its includes."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = {}
+    includes = data.get("include", [])
+    for path in [includes] if isinstance(includes, str) else includes:
+        rows.update(read_rows(path))
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def printed_figure(run, row, corner):
+    """The figure that a run printed, for a row to which signoff gave no value
+    because another corner of the row failed. None when the run printed none."""
+    bench, figure = row["figure"].split(".", 1)
+    folder = run / "spec" / bench / (f"{corner}_temp_{row['at']['temp']}" if "at" in row else corner)
+    pattern = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)", re.MULTILINE)
+    for log in ("post.log", "command.log", "run.log"):
+        path = folder / log
+        if path.exists():
+            found = pattern.findall(path.read_text(errors="replace"))
+            if found:
+                return found[-1], row.get("unit", "")
+    return None
 
 
 def spec_items(report):
@@ -34,6 +63,16 @@ def cell(value):
         return "not measured"
     number, unit = value
     return f"{float(number):.4g} {unit}"
+
+
+def fill_printed(values, items, rows, corners, run):
+    """Add the printed figures of rows that signoff left without values."""
+    for name in items:
+        if name in rows and name not in values:
+            for corner in corners:
+                figure = printed_figure(run, rows[name], corner)
+                if figure is not None:
+                    values.setdefault(name, {})[corner] = figure
 
 
 def write_table(values, items, corners, verdict, commit, out):
@@ -57,8 +96,10 @@ def write_table(values, items, corners, verdict, commit, out):
         f"{commit}, made on {date.today().isoformat()} with the drawn core "
         "simulated from its extracted layout and the other blocks from their "
         "schematics. The corners are defined in that configuration. Each "
-        "status is signoff's own text for the row, and a figure that a run "
-        f"did not print reads not measured. The run ended in {verdict}.",
+        "status is signoff's own text for the row. Where a run of a row failed, "
+        "signoff gives the row no values, and the figures of the other corners "
+        "are read from their own run logs. A figure that a run did not print "
+        f"reads not measured. The run ended in {verdict}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -79,6 +120,7 @@ def write_table(values, items, corners, verdict, commit, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/crossing_runs")
+    parser.add_argument("--config", default="signoff/extra/crossing_runs.toml")
     parser.add_argument("--out", default="doc/crossing_runs.rst")
     arguments = parser.parse_args()
 
@@ -90,6 +132,7 @@ def main():
     corners = [name.strip() for name in corner_text.split(",") if name.strip()]
     if not corners:
         corners = sorted({where for row in values.values() for where in row})
+    fill_printed(values, items, read_rows(arguments.config), corners, run)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
     write_table(values, items, corners, report["verdict"], commit, arguments.out)

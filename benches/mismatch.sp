@@ -1,6 +1,6 @@
 * mismatch  offset and supply rejection of one mismatch sample
 * ----------------------------------------------------------------------------
-* mismatch.sp  quiet input, then a tone on VDD, then on ground
+* mismatch.sp  a tone on VDD, then on ground, then quiet input
 * ----------------------------------------------------------------------------
 
 .include benches/fixture.spice
@@ -10,10 +10,13 @@
 * Record plan in clock periods
 * ----------------------------------------------------------------------------
 * Each tone window is 64 periods (five periods of 20 kHz) and starts with its
-* tone at zero phase, so the tone stops at a zero crossing as well.
-.param offset_start = {102*period}
-.param vdd_start    = {134*period}
-.param gnd_start    = {198*period}
+* tone at zero phase, so the tone stops at a zero crossing as well. The VDD
+* tone starts while the outputs still settle from power-up, and the post script
+* fits that trend along with the tone. The offset window follows once the DC
+* path has settled.
+.param vdd_start    = {20*period}
+.param gnd_start    = {84*period}
+.param offset_start = {148*period}
 .param tone_length  = {64*period}
 .param tone         = 50m
 
@@ -33,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
-tran 100n 1.0274m uic
+tran 100n 0.704m uic
 wrdata mismatch.txt v(outp) v(outn)
 .endc
 .end

@@ -99,7 +99,7 @@ def write_table(values, items, corners, verdict, commit, out):
         "status is signoff's own text for the row. Where a run of a row failed, "
         "signoff gives the row no values, and the figures of the other corners "
         "are read from their own run logs. A figure that a run did not print "
-        f"reads not measured. The run ended in {verdict}.",
+        f"reads not measured. The run ended in SIGNOFF {verdict}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

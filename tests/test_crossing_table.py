@@ -11,7 +11,7 @@ import crossing_table
 
 def make_run(folder, items, rows):
     (folder / "spec").mkdir(parents=True)
-    report = {"verdict": "SIGNOFF FAIL", "checks": {"spec": {"items": items}}}
+    report = {"verdict": "FAIL", "checks": {"spec": {"items": items}}}
     (folder / "report.json").write_text(json.dumps(report))
     lines = ["row,where,value,unit,netlist"] + [",".join(row) for row in rows]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")

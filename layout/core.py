@@ -35,6 +35,7 @@ DEVICE_GAP = 1.20
 TAP        = 1.0
 GROUP_GAP  = 4.0
 CAP_GAP    = 4.0
+SHIELD     = "VSS"
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -126,11 +127,15 @@ OPAMP_CAPS = [
 OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB VDD VSS"
 
 # Spines left to right. The two halves of the differential path sit on
-# opposite sides, so no P net runs beside its N twin.
-OPAMP_SPINES = """OUTP ZP INP CH1 CH1B PDH IBP VDD CMS VSS X CMC VCMB PDHB CH2 CH2B INN
+# opposite sides, so no P net runs beside its N twin. The clock lines that
+# reach devices take the first spines, so each clock track crosses the P and
+# N spines alike. X stands beside OUTP to cover it from the clock tracks as
+# GB covers OUTN.
+OPAMP_SPINES = """PDH CH1 CH2 PDHB X OUTP ZP INP CH1B IBP VDD CMS VSS CMC VCMB CH2B INN
                   ZN OUTN GB D1B G2N TAIL G2P D1A GA"""
 OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
 OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
+OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB"
 
 CMFB_ROWS = [
     [(None, [
@@ -161,10 +166,12 @@ CMFB_CAPS = [
 
 CMFB_PORTS = "OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B RST RSTB PDH PDHB VDD VSS"
 
-CMFB_SPINES = """OUTP P1 RAP P1B RBP VCM VDD CMC VSS RY VCMB PDH RBN PDHB RAN RST RSTB
-                 P2 P2B OUTN"""
+# The clock lines take the last spines here, clear of the plate straps.
+CMFB_SPINES = """OUTP RAP RBP VCM VDD CMC VSS RY VCMB RBN RAN OUTN RST PDHB PDH RSTB P1B
+                 P2B P1 P2"""
 CMFB_POSITIVE = "OUTP RAP RBP"
 CMFB_NEGATIVE = "OUTN RAN RBN"
+CMFB_CLOCKS   = "P1 P1B P2 P2B RST RSTB PDH PDHB"
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -320,28 +327,45 @@ def place_row(drawing, groups):
     return pins, x - GROUP_GAP, top
 
 
-def build(layout, name, rows, caps, ports, spines, positive, negative):
+def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
     port_nets = ports.split()
     spine_order = spines.split()
 
-    # P nets first in each channel, N nets last
-    positive, negative = set(positive.split()), set(negative.split())
+    # P nets at the foot of each stack and their N twins mirrored at the
+    # head. Clock lines take the tracks nearest the row their pins come
+    # from, between two ground shields, so every P and N pin wire crosses
+    # them alike and no P or N track runs beside them. A third shield beyond
+    # the signals gives the N tracks the same ground neighbour as the P ones.
+    positive, negative = positive.split(), negative.split()
+    twin = dict(zip(positive, negative))
+    clock_nets = set(clocks.split())
 
-    def side(net):
-        return 0 if net in positive else 2 if net in negative else 1
-
-    def stack(nets, y):
-        placed_tracks = {}
-        previous = None
-        for net in sorted(nets, key=side):
-            if previous == 0 and side(net) == 2:
-                y += TRACK
-            placed_tracks[net] = y
-            previous = side(net)
+    def stack(nets, y, way):
+        p_nets = [net for net in positive if net in nets]
+        n_nets = [twin[net] for net in reversed(p_nets) if twin[net] in nets]
+        n_nets += [net for net in negative if net in nets and net not in n_nets]
+        clock = [net for net in nets if net in clock_nets]
+        quiet = [net for net in nets if net not in clock + p_nets + n_nets]
+        if p_nets and n_nets and not quiet:
+            order = p_nets + [None] + n_nets
+        else:
+            order = p_nets + quiet + n_nets
+        if clock:
+            closing = [""] if p_nets or n_nets else []
+            if way == "up":
+                order = [""] + clock + [""] + order + closing
+            else:
+                order = closing + order + [""] + clock + [""]
+        placed_tracks, shields = {}, []
+        for net in order:
+            if net == "":
+                shields.append(y)
+            elif net:
+                placed_tracks[net] = y
             y += TRACK
-        return placed_tracks, y
+        return placed_tracks, shields, y
 
     # rows are drawn in their own cells and placed bottom to top
     placed = []
@@ -353,6 +377,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative):
     # channel tracks: lower half for the pins going up, upper half for down
     spine_nets = set(port_nets)
     tracks = []
+    shields = []
     y = 0
     offsets = []
     for index in range(len(placed) + 1):
@@ -362,12 +387,19 @@ def build(layout, name, rows, caps, ports, spines, positive, negative):
         down_nets = list(dict.fromkeys(net for *_, net, way in down if way == "down"))
         y += MARGIN
         channel = {}
-        up_tracks, y = stack(up_nets, y)
+        up_tracks, up_shields, y = stack(up_nets, y, "up")
         y += 0.6
-        down_tracks, y = stack(down_nets, y)
+        down_tracks, down_shields, y = stack(down_nets, y, "down")
+
+        # A shield closing the lower stack faces the first P track of the
+        # upper one across the gap, so its last N track gets one as well.
+        if up_shields and not down_shields and set(positive + negative) & set(down_nets):
+            down_shields.append(y + 0.6)
+            y += 0.6 + TRACK
         channel.update({("up", net): ty for net, ty in up_tracks.items()})
         channel.update({("down", net): ty for net, ty in down_tracks.items()})
         tracks.append(channel)
+        shields.append(up_shields + down_shields)
         y += MARGIN - TRACK
         if index < len(placed):
             offsets.append(snap(y + 0.8))
@@ -402,17 +434,25 @@ def build(layout, name, rows, caps, ports, spines, positive, negative):
             span[ty] = (min(left, rows_x + px), max(right_x, rows_x + px))
 
     # tracks, extended to their spines
-    spine_span = {}
-    for channel in tracks:
+    spine_pads = {}
+    for channel, channel_shields in zip(tracks, shields):
+        ends = []
         for (way, net), ty in channel.items():
             left, right_x = span[ty]
             if net in spine_x:
                 left = spine_x[net]
                 drawing.via3(left, ty)
-                low, high = spine_span.get(net, (ty, ty))
-                spine_span[net] = (min(low, ty), max(high, ty))
+                spine_pads.setdefault(net, []).append(ty)
             right_x = max(right_x, left + 0.6)
             drawing.horizontal("Metal3", ty, left, right_x)
+            ends += [left, right_x]
+
+        # shields span the whole channel and hang from the ground spine
+        for ty in channel_shields:
+            ground = spine_x[SHIELD]
+            drawing.via3(ground, ty)
+            drawing.horizontal("Metal3", ty, min(ends + [ground]), max(ends + [ground]))
+            spine_pads.setdefault(SHIELD, []).append(ty)
 
     # MIM units in a column left of the spines
     cap_y = 0
@@ -427,8 +467,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative):
         by = cap_y + 0.3
         drawing.box("Metal5", x + w, by - 0.3, bottom_x + 0.31, by + 0.3)
         drawing.via4(bottom_x, by)
-        low, high = spine_span.get(entry["bottom"], (by, by))
-        spine_span[entry["bottom"]] = (min(low, by), max(high, by))
+        spine_pads.setdefault(entry["bottom"], []).append(by)
 
         # top plate on TopMetal1 along the upper edge, down to Metal5
         top_x = spine_x[entry["top"]]
@@ -436,15 +475,19 @@ def build(layout, name, rows, caps, ports, spines, positive, negative):
         drawing.box("TopMetal1", x + w - 2, ty - 0.82, top_x + 0.82, ty + 0.82)
         drawing.square("TopVia1", top_x, ty, 0.42)
         drawing.via4(top_x, ty)
-        low, high = spine_span.get(entry["top"], (ty, ty))
-        spine_span[entry["top"]] = (min(low, ty), max(high, ty))
+        spine_pads.setdefault(entry["top"], []).append(ty)
         cap_y += l + CAP_GAP
 
     # spines and port labels
     for net, x in spine_x.items():
-        low, high = spine_span.get(net, (0, 1))
-        high = max(high, low + 1)
+        pads = sorted(spine_pads.get(net, [0]))
+        low, high = pads[0], max(pads[-1], pads[0] + 1)
         drawing.vertical("Metal4", x, low, high)
+
+        # pads closer than the Metal4 space are joined, or they leave a notch
+        for lower, upper in zip(pads, pads[1:]):
+            if upper - lower < LINE + 0.21:
+                drawing.box("Metal4", x - LINE / 2, lower, x + LINE / 2, upper)
         if net in port_nets:
             pin = drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
             label = pya.DText(net, pya.DTrans(pin.center().x, pin.center().y))
@@ -457,8 +500,10 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
     for name, *plan in (
-        ("opamp", OPAMP_ROWS, OPAMP_CAPS, OPAMP_PORTS, OPAMP_SPINES, OPAMP_POSITIVE, OPAMP_NEGATIVE),
-        ("cmfb", CMFB_ROWS, CMFB_CAPS, CMFB_PORTS, CMFB_SPINES, CMFB_POSITIVE, CMFB_NEGATIVE),
+        ("opamp", OPAMP_ROWS, OPAMP_CAPS, OPAMP_PORTS, OPAMP_SPINES, OPAMP_POSITIVE, OPAMP_NEGATIVE,
+         OPAMP_CLOCKS),
+        ("cmfb", CMFB_ROWS, CMFB_CAPS, CMFB_PORTS, CMFB_SPINES, CMFB_POSITIVE, CMFB_NEGATIVE,
+         CMFB_CLOCKS),
     ):
         layout = pya.Layout()
         layout.technology_name = "sg13g2"

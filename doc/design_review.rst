@@ -100,7 +100,7 @@ that covers it in this project.
      - rejected
      - None, since the lock check accepts a configuration whose limits are
        its own.
-     - lock check of the core's configuration (not built yet)
+     - lock check of signoff/core.toml (PASS, its limits are its own)
 
 2. Cases from the second review
 ===============================
@@ -184,7 +184,7 @@ that covers it.
      - Three recorded attempts found no cause (doc/failures/supply_timestep.rst),
        so the fallback of E2 stands: the macro with the co-simulated ctrl,
        and a mapped copy of ctrl alone from the same CLK and PD, added.
-       The mapped copy still stops at ss_cold.
+       The mapped copy still stops at ss_cold and at tt and 85 C.
      - supply bench at every corner, pending rows idd_pd and
        pd_entry_states at ss_cold
    * - D3

@@ -220,5 +220,9 @@ ZN, by 1.6 fF on INP and INN and by 1.1 fF on GA and GB. The Miller capacitors
 are stacked, so the spines and plate straps of OUTP and ZP differ in length
 from those of OUTN and ZN. GA and D1A also see 5.6 and 4.3 fF to TAIL against
 3.6 and 2.6 fF for GB and D1B. Their devices are the outer halves of the input
-quad, next to the dummies on TAIL. The offset row stays failed until the eight
-samples on the extracted core are within 3 mV.
+quad, next to the dummies on TAIL.
+
+The fresh-clone CI run at commit a56d150 (redrawn core, extracted) read an
+offset of 0.017 to 0.284 mV over the eight mismatch samples at tt, with
+supply rejection of at least 63.98 dB from VDD and 72.05 dB from ground, so
+the offset row is met.

@@ -21,10 +21,14 @@ PD) reads the lowest output from PD release onwards as follows.
      - tt
      - ss_cold
      - ff_hot
-   * - signoff sim, wakeup, extracted core
+   * - signoff sim, wakeup, first drawing of the core, extracted
      - 0.338 V
      - 0.109 V
      - 0.667 V
+   * - CI run at commit a56d150, redrawn core, extracted
+     - 0.383 V
+     - 0.124 V
+     - 0.704 V
 
 The limit of the project's row wake_out_low is 0.5 V.
 

@@ -9,7 +9,7 @@ The signal flows from left to right.
 ```
             +----------------------- ladder (3 bottom-plate integrators) -----------------+
  INP/INN -->| branch -> [int1] <-> [int2] <-> [int3] -> OUTP/OUTN (5 pF each to ground)   |
-            |           opamp+cmfb  opamp+cmfb  opamp+cmfb                                |
+            |           opamp+cmfb  opamp+cmfb  opamp+cmfb   (drawn, doc/core_layout.png) |
             +----------------^-------------------------^-----------------------^----------+
                              | phases, chopper         | 10 uA each            | VCM
  CLK, PD -->[ctrl, VDDD]--->[clkgen: level shift, non-overlap, drivers]   [bias <- IBIAS]
@@ -18,21 +18,21 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit 3ce330a, 2026-12-23, HOME empty), except the supply rows: in that run the supply decks could not open the compiled ctrl (doc/failures/cosim_path_case.rst), so their figures come from the supply runs of a second fresh-clone CI run after the fix (`.ci/run` at commit cbe3a7a, HOME empty), which read the same values at tt as `signoff sim` had. Every figure comes from the schematic (xschem leaves and hand-written SPICE levels, with estimated wire loads), and none from an extracted layout or the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure. That failure is open, and signoff/pending lists it.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit a56d150, 2026-12-24, HOME empty). Every whole-filter figure comes from the schematic of the other blocks with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged); none comes from the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure, and signoff/pending lists each such row with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_2k (gain at 2 kHz against nominal) | within ±0.3 dB | -0.0073 dB | -0.0083 dB | -0.0063 dB | met |
-| stopband (8 kHz below 2 kHz) | at least 15 dB | 16.72 dB | 16.73 dB | 16.71 dB | met |
-| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.025 % | | | met, tt only by the limits |
-| offset (worst of 8 samples) | at most 3 mV | samples 1 to 7: 0.80 to 2.67 mV | | | not measured, sample 8 stopped |
-| psrr_vdd (worst of 8 samples) | at least 46 dB | samples 1 to 7: 54.0 to 69.8 dB | | | not measured, sample 8 stopped |
-| psrr_gnd (worst of 8 samples) | at least 46 dB | samples 1 to 7: 74.8 to 91.6 dB | | | not measured, sample 8 stopped |
+| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | met |
+| stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | met |
+| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | met, tt only by the limits |
+| offset (worst of 8 samples) | at most 3 mV | 0.28 mV | | | met |
+| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | met, stretch 60 dB met |
+| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | met, stretch 60 dB met |
 | wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | met |
-| idd_active | at most 1.0 mA | 0.441 mA | | | met, tt only by the limits |
-| idd_pd (85 C, after an active stretch) | at most 1 uA | 0.087 uA | not measured | 0.475 uA | open at ss_cold |
-| stability_dm (worst integrator) | at least 60 deg | 67.8 deg | 76.8 deg | 60.7 deg | met |
-| stability_cm (worst integrator) | at least 45 deg | 67.5 deg | 61.7 deg | 74.4 deg | met |
+| idd_active | at most 1.0 mA | 0.442 mA | | | met, tt only by the limits |
+| idd_pd (85 C, after an active stretch) | at most 1 uA | not measured | 0.020 uA | 0.444 uA | open at tt |
+| stability_dm (worst integrator) | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | met |
+| stability_cm (worst integrator) | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | met |
 | logic_bench | 0 failures | 0 | | | met |
 | clk_gap (project) | at least 10 ns | 59.5 ns | 64.5 ns | 54.1 ns | met |
 | clk_lead (project) | at least 3 ns | 8.8 ns | 8.7 ns | 8.2 ns | met |
@@ -40,8 +40,13 @@ The table below gives each row of the specification's locked limits and the proj
 | chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | met |
 | chop_missed (project) | 0 | 0 | 0 | 0 | met |
 | pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | not measured | 3.6 V | open at ss_cold |
+| wake_out_low (project, lowest output after PD release) | at least 0.5 V | 0.38 V | 0.12 V | 0.70 V | not met (doc/failures/wakeup_output_dip.rst) |
+| wake_out_high (project) | at most 2.5 V | 1.78 V | 1.76 V | 1.78 V | met |
+| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.5 mV | met |
+| ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | met |
+| ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | met |
 
-The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). Of the PD current at ff_hot, 0.423 uA is the mapped ctrl's leakage and 0.051 uA the macro's; the current out of VCM in PD is 0.0003 uA at tt and 85 C. At ss_cold the mapped ctrl stops ngspice at a CLK edge, so that corner has no supply figure. The rows of the model (dynamic_range, model_gain, chopper_noise) and of the logic flow (slack_setup, slack_hold, route_drc) have no bench yet. The clock rows also held at the four crossing corners of signoff/crossings.toml in the same CI run (smallest gap 43.2 ns at sf_cold_hv, SIGNOFF PASS).
+The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). In that CI run the mapped copy stopped ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt and pd_entry_states none at ss_cold, and the bias fault, which aims at idd_pd, stays pending because signoff holds that it can catch nothing while idd_pd fails without it. The rows of the model (dynamic_range, model_gain, chopper_noise) and of the logic flow (slack_setup, slack_hold, route_drc) have no bench yet. The run ended in SIGNOFF OPEN for signoff/baritone.toml, SIGNOFF PASS for signoff/core.toml and SIGNOFF PASS for signoff/crossings.toml (clock rows at the four level-shifter crossings).
 
 ## 3. Pins
 
@@ -55,12 +60,18 @@ The macro has the following pins.
 | IBIAS | input | VDD | 10 uA reference current sunk into the macro |
 | CLK | input | VDDD | 256 kHz filter clock, 50% duty cycle |
 | PD | input | VDDD | Power-down, active high, asynchronous. PD must be high while the supplies ramp |
-| READY | output | VDDD | High 16 CLK rising edges after PD falls |
+| READY | output | VDDD | High from the 10th CLK rising edge after PD falls (36.6 us at 256 kHz) |
 | VDD, VDDD, VSS | supply | | Analog supply, logic supply and common ground |
 
-## 4. Sign-off
+## 4. Drawn core
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The CI run of section 2 ended in SIGNOFF FAIL (the bias fault could catch nothing while idd_pd has no figure at ss_cold), so the macro is not signed off.
+The op-amp and its CMFB are drawn by one KLayout script (layout/core.py) from the kit's PCells: a common-centroid input pair with dummies, interdigitated stage-1 loads and stage-2 devices, chopper switches in mirror order, matched MIM units and taps between the device groups. The build extracts both cells with Magic (capacitance only) and merges parallel fingers back into one device each (scripts/extract_core.py), so the whole filter keeps 296 MOS. signoff/core.toml holds DRC, LVS and the extracted netlist, with one row on the core alone, and every whole-filter bench of signoff/baritone.toml simulates the extracted core. The layout is shown in doc/core_layout.png (generated by layout/render.py).
+
+In the same CI run the core passed DRC and LVS in both cells, its layout fault (tests/faults/core_pair_crossed.patch, one input half's gate on the wrong net) was caught by LVS, and the row core_pm_dm (phase margin of the op-amp with its CMFB in int3 with its 5 pF load, extracted) read 67.2 deg at tt, 76.2 deg at ss_cold and 60.1 deg at ff_hot against at least 60 deg. The first drawing left a systematic offset of about -3 mV through unequal coupling of the two signal halves to the chopper lines; the routing now shields and mirrors those lines (doc/failures/extracted_offset.rst). The op-amp cell measures 178.2 x 189.6 um.
+
+## 5. Sign-off
+
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The CI run of section 2 ended in SIGNOFF OPEN for the whole filter, so the macro is not signed off.
 
 The main job runs the response bench at the typical corner:
 
@@ -70,15 +81,31 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
     make test
 
-`.ci/run` installs the pinned Python packages and calls `make test`.
+`.ci/run` installs the pinned Python packages and calls `make test`. The short benches at the crossings of the ranges run outside CI with `make crossing-runs`, which writes doc/crossing_runs.rst.
 
-## 5. Devices and simulation cost
+## 6. Crossing runs
 
-The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11) and, in the co-simulated view of ctrl, five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices. The count comes from `python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice` on the built netlists. The mapped view of ctrl that the supply bench uses holds 44 kit cells, the five output buffers among them.
+`make crossing-runs` runs the wakeup, supply, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit d2bf003, on the first drawing of the core, failures included. The clock rows and stability_cm held at all six; stability_dm read 59.7 deg at fast silicon, 3.0 V and 85 C, below its 60 deg; wake_out_low missed at four of the five corners whose wakeup run finished, as at the locked corners; one wakeup run stopped with "timestep too small"; and the mapped ctrl of the supply bench stopped at several corners. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml.
 
-In the CI run of section 2, signoff ran eight simulations side by side on the eight cores. The response run at tt (257 clock periods, 201,498 timepoints) took 29 minutes on one thread, 6.8 s a clock period against the 3 s budget, with 784 timepoints a period. The budget is not met, and doc/failures/transient_cost.rst gives the cause found so far. The other whole-filter runs took 28 to 30 minutes (response at ss_cold and ff_hot, each mismatch sample) and 5 to 6 minutes (wakeup); the supply bench took 171 s for its macro deck (55 periods, 3.1 s a period, PD periods included) and 146 s for its ctrl deck at tt, in the second CI run named above. The spec check of the CI run took 66 minutes of wall time, while one supply run hung until its 30-minute time-out, and the whole CI run 74 minutes (439 CPU minutes), within the 120-minute limit but over the 30-minute aim.
+## 7. Devices and simulation cost
 
-## 6. Repository
+The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 44 kit cells.
+
+The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56, supply 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. Its wall times, which are the CPU times of those single-thread runs, were as follows.
+
+| Bench | Run | Time | Per clock period |
+|---|---|---|---|
+| response | tt, ss_cold, ff_hot | 1570, 1628, 1575 s | 7.8 to 8.1 s |
+| fullscale | tt | 3443 s | 8.9 s |
+| mismatch | each of 8 samples | 1425 to 1597 s | 7.9 to 8.9 s |
+| wakeup | tt, ss_cold, ff_hot | 422 to 447 s | 7.5 to 8.0 s |
+| supply | tt (macro deck, ctrl deck) | 243 s, 173 s | 4.4 s (macro deck, PD periods included) |
+| clkgen | tt | 159 s | |
+| stability | tt | 7 s | |
+
+The budget of 3 s a clock period at tt is not met, and no setting that cuts the timepoints runs through: the stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst). The whole CI run took 66.6 minutes of wall time and 432 CPU minutes, against the aim of 30 minutes, and the fullscale run alone took 57 minutes against the 25-minute limit for a run.
+
+## 8. Repository
 
 The repository is laid out by kind of source.
 
@@ -86,9 +113,10 @@ The repository is laid out by kind of source.
 |---|---|
 | xschem/ | Leaf schematics (tgate, opamp, cmfb, lshift, nonoverlap, bias) and symbols |
 | spice/ | Hand-written levels (branch, integrator, ladder, clkgen, baritone, the ctrl cosimulation view) and the generated capacitor sizes |
+| layout/ | The core's KLayout script and its renderer |
 | rtl/ | baritone_ctrl, its self-checking testbench and its make rules |
 | benches/ | ngspice decks and the shared bench fixture |
-| scripts/ | Ladder design, measurement and device-count scripts |
-| tests/ | Script tests, and the planted faults in tests/faults/ |
-| signoff/ | Configurations, the copy of the locked limits, the project's clock rows (signoff/rows/clock.toml), and the pending list |
-| doc/ | Design review table, design-failure notes and the nominal ladder response |
+| scripts/ | Ladder design, core extraction, measurement, device-count and table scripts |
+| tests/ | Script tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | Configurations (the filter, the core, the clock crossings), the shared library and short benches (signoff/common/), the project's rows (signoff/rows/), the crossing runs outside CI (signoff/extra/), the copy of the locked limits, and the pending list |
+| doc/ | Design review table, design-failure notes, the schematic redraw record, the crossing-run table, the nominal ladder response and the layout plot |

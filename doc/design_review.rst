@@ -199,7 +199,8 @@ that covers it.
      - READY rises 16 CLK edges (62.5 us) after PD falls, after the
        specification's wake-up.
      - fixed
-     - READY rises 10 CLK rising edges after PD falls (36.6 us), 17 us after
+     - READY rises 10 CLK rising edges after PD falls (36.6 us in the CI run
+       at a56d150, extracted core), at least 17 us after
        the worst measured wake-up.
      - wakeup bench, rows ready_time and ready_after_wake; logic bench
    * - D5

@@ -9,9 +9,9 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout extract ladder-check test pytest signoff response crossing-runs clean
+.PHONY: all netlists layout extract ladder-check test pytest signoff response crossing-runs sweeps datasheet-plots clean
 
-all: netlists layout extract ctrl
+all: netlists layout extract ctrl model
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -61,6 +61,12 @@ build/extracted_core/%.spice: build/gds/%.gds build/xschem/%.spice scripts/extra
 include rtl/rtl.mk
 
 # ----------------------------------------------------------------------------
+# Filter model
+# ----------------------------------------------------------------------------
+
+include model/model.mk
+
+# ----------------------------------------------------------------------------
 # Ladder capacitors
 # ----------------------------------------------------------------------------
 
@@ -91,6 +97,29 @@ test: all ladder-check pytest signoff
 crossing-runs: all
 	-signoff run signoff/extra/crossing_runs.toml
 	$(PYTHON) scripts/crossing_table.py
+
+# Outside CI. The long sweeps run the model with the parameters that the
+# model bench of a whole sign-off run (RUN_DIR, named RUN_NAME) took at each
+# corner, and read that run's fullscale record, its longest transistor record
+# at tt. The record keeps failures, and the target fails after writing it.
+# The datasheet's plots come from the same run and the sweeps.
+RUN_DIR       ?= build/signoff/baritone
+RUN_NAME      ?= signoff run of the working tree
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweeps:
+	@mkdir -p build/sweeps
+	$(PYTHON) scripts/model_sweeps.py \
+	    $(foreach corner,$(SWEEP_CORNERS),--corner $(corner)=$(RUN_DIR)/spec/model/$(corner)/model/model_params.svh) \
+	    --out build/sweeps --doc doc/sweeps.rst --run "$(RUN_NAME)" \
+	    --spectrum $(RUN_DIR) --spectrum-run "$(RUN_NAME)"
+
+datasheet-plots: sweeps
+	$(PYTHON) scripts/datasheet_plots.py --values $(RUN_DIR)/spec/values.csv \
+	    --wakeup $(RUN_DIR)/spec/wakeup/tt/wakeup.txt \
+	    --fullscale $(RUN_DIR)/spec/fullscale/tt/fullscale.txt \
+	    $(foreach corner,$(SWEEP_CORNERS),--sweep $(corner)=build/sweeps/response_$(corner).csv) \
+	    --noise $(RUN_DIR)/spec/model/tt/noise_off.txt --run "$(RUN_NAME)" --out doc
 
 clean:
 	rm -rf build

@@ -3,6 +3,9 @@
 * response.sp  two tones through the whole filter
 * ----------------------------------------------------------------------------
 
+* scripts/response_bench.py runs this deck under signoff's header and
+* cells, so it includes the kit's standard cells of ctrl's buffers itself.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.spice
 .include spice/ctrl_cosim.spice
 

@@ -56,7 +56,10 @@ that covers it in this project.
      - The first circuit fault sits in the bias cell, which stays schematic,
        and is aimed at idd_pd on the supply bench, whose PD current is taken
        after an active stretch. It stays pending while idd_pd has no figure
-       at ss_cold, where signoff holds that it can catch nothing.
+       at tt and 85 C, where signoff holds that it can catch nothing. The
+       second sits in the ladder design script (the unit capacitor written
+       two decades small) and is caught by dynamic_range, a figure of the
+       model bench. A decade-small unit leaves dynamic_range met, at 80 dB.
      - faults check of signoff/baritone.toml
    * - R5
      - About 420 MOS with a transmission gate on every switch cost 3.4 s a
@@ -85,7 +88,9 @@ that covers it in this project.
      - PD does not clear the divider or READY.
      - medium
      - PD asynchronously clears every register of ctrl.
-     - logic bench (row logic_bench)
+     - logic bench (row logic_bench): the self-checking testbench, the reset
+       test that fails on any unknown output, and the power-down testbench
+       around the model
    * - R9
      - The PD figure leaves out ctrl, which runs in d_cosim.
      - medium
@@ -237,7 +242,10 @@ the test or run that covers each.
      - The CPU budget cannot close with the records as built.
      - partly fixed
      - The response and mismatch records are cut to what their figures
-       need. The agreement figure of the model is not built yet.
+       need. The model's agreement figure comes from the response bench,
+       which runs the model bench's block runs and the model after its
+       transistor record, so no second 2 kHz transistor run is made. The
+       budget of 3 s a clock period is still not met.
      - CPU per bench in the README
    * - E2
      - PD after an active stretch cannot be simulated while the mapped ctrl

@@ -12,19 +12,38 @@ CTRL_RTL    := rtl/baritone_ctrl.sv
 .PHONY: logic ctrl
 
 # ----------------------------------------------------------------------------
-# Self-checking testbench
+# Logic benches
 # ----------------------------------------------------------------------------
 
-# The testbench prints failures = N last. The run fails only when that line
-# is missing, so a count above zero is judged by the caller.
-logic: build/ctrl/tb_baritone_ctrl.vvp
-	@$(VVP) -n $< | tee build/ctrl/logic.log | grep -v '^VCD info'
-	@tail -n 1 build/ctrl/logic.log | grep -q '^failures = [0-9][0-9]*$$' || \
-	    (echo "logic: testbench did not finish"; exit 1)
+# Every bench prints failures = N last. The model's power bench is built by
+# model/model.mk.
+LOGIC_BENCHES := build/ctrl/tb_baritone_ctrl.vvp build/ctrl/tb_ctrl_reset.vvp \
+                 build/model/tb_model_power.vvp
+
+# The run fails only when a bench has no failures line, so a count above zero
+# is judged by the caller. Each bench's own line is renamed, so the sum is the
+# only failures line.
+logic: $(LOGIC_BENCHES)
+	@total=0; \
+	for bench in $^; do \
+	    name=$$(basename $$bench .vvp); \
+	    log=$$(dirname $$bench)/$$name.log; \
+	    $(VVP) -n $$bench > $$log 2>&1; \
+	    grep -v -e '^VCD info' -e '^failures = ' $$log; \
+	    count=$$(tail -n 1 $$log | sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p'); \
+	    if [ -z "$$count" ]; then echo "logic: $$name did not finish"; exit 1; fi; \
+	    echo "$${name}_failures = $$count"; \
+	    total=$$((total + count)); \
+	done; \
+	echo "failures = $$total"
 
 build/ctrl/tb_baritone_ctrl.vvp: $(CTRL_RTL) rtl/tb_baritone_ctrl.sv
 	@mkdir -p build/ctrl
 	$(IVERILOG) -g2012 -o $@ -s tb_baritone_ctrl $^
+
+build/ctrl/tb_ctrl_reset.vvp: $(CTRL_RTL) rtl/tb_ctrl_reset.sv
+	@mkdir -p build/ctrl
+	$(IVERILOG) -g2012 -o $@ -s tb_ctrl_reset $^
 
 # ----------------------------------------------------------------------------
 # Cosimulation and gate-level views

@@ -15,6 +15,7 @@ import pytest
 
 import ladder_design
 import mismatch_post
+import response_bench
 import response_post
 from signals import CLOCK, fine_time, write_record
 
@@ -225,7 +226,12 @@ def test_tone_added_to_the_power_up_ringing_is_recovered(level):
 def post_command(bench):
     config = tomllib.loads((ROOT / "signoff/baritone.toml").read_text())
     entry = next(item for item in config["bench"] if item["name"] == bench)
-    words = shlex.split(entry["post"])
+    if "post" in entry:
+        words = shlex.split(entry["post"])
+    else:
+        # a command bench that runs its post script itself
+        assert entry["command"] == "python3 scripts/response_bench.py"
+        words = list(response_bench.POST)
     options = {word[2:]: float(value) for word, value in zip(words, words[1:]) if word.startswith("--")}
     return [sys.executable] + words[1:], options
 

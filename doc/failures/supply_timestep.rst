@@ -178,3 +178,35 @@ at ss_cold. Backward Euler (maxord 1) on the copy's deck alone, through
 ``signoff sim`` at ss_cold (-40 C and 85 C) with the macro deck beside it, made the
 copy stop in both runs, at -40 C already at 8.79 us in its first PD stretch, while the macro deck
 ran all 55 periods (CH1 step 3.0 V between the two PD entries).
+
+7. Further attempts on the copy alone
+=====================================
+
+Four more scratch runs of benches/supply_ctrl.sp, each under the header of
+the CI run at commit 0b7ee8a for its corner (schematic, one thread), one
+change at a time against the deck as it stands, are listed below. In that CI
+run the deck as it stands stopped at the PD rise at 20.25 T (79.1024 us) at
+tt and 85 C and at ss_cold, and ran through at tt and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - 0.2 pF on the CLK and PD pins, as the macro's fixture has
+     - ran all 55 periods at tt and 85 C (0.074 uA in PD), ss_cold
+       (0.0128 uA) and ff_hot and 85 C (0.393 uA), but stopped at tt and
+       27 C at the second PD rise, 43.25 T (168.946 us), which the deck
+       without the pin loads ran through
+   * - reltol 1e-3, at tt and 27 C, with the pin loads
+     - stopped at the CLK fall at 9.5 T (37.11 us)
+   * - trapezoidal integration, at tt and 27 C, with the pin loads
+     - stopped at the CLK fall at 42.5 T (166.016 us)
+   * - a 10 ns maximum step, at tt and 85 C, with the pin loads
+     - stopped at the PD rise at 20.25 T (79.1024 us), as without the loads
+
+The pin loads moved the stop from one corner to another and the other three
+changes moved it within the record, as in every attempt before. The deck is
+left as it was, so that idd_active keeps its figure at tt, and the pending
+list keeps idd_pd at tt and 85 C and pd_entry_states at ss_cold open.

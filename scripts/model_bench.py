@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py  model bench: block runs, noise estimate, dynamic range
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import ladder_design
+import model_run
+from spice_run import BenchError, compose, environment, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECKS = {
+    "caps": ("benches/model_caps.sp", ["cap_" + name for name in ladder_design.NAMES]),
+    "opamp": ("benches/model_opamp.sp", ["a0_db", "gbw_hz", "input_total_v"]),
+}
+NOISE_FILE = "noise_off.txt"
+CTRL_RTL = "rtl/baritone_ctrl.sv"
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+
+BOLTZMANN       = 1.380649e-23
+CLOCK_HZ        = ladder_design.CLOCK_HZ
+CHOP_HZ         = CLOCK_HZ / 2
+BAND_HZ         = (20.0, 4000.0)
+SPOT_HZ         = 1e3
+
+# Share of the peak incremental gain that marks the swing limits
+GAIN_SHARE      = 0.5
+
+# Full-scale search on the model, 1 kHz at 1% THD
+TONE_HZ         = 1e3
+THD_LIMIT_PCT   = 1.0
+SETTLE_S        = 0.6e-3
+WINDOW_TONES    = 4
+SEARCH_RUNS     = 12
+LEVEL_TOLERANCE = 0.005
+
+# ----------------------------------------------------------------------------
+# Reading the op-amp run
+# ----------------------------------------------------------------------------
+
+
+def sweep(log, name):
+    """Rows of the '<name>_op' and '<name>_gain' lines of a run, in order.
+
+    Each row is (level, outp, outn, gain)."""
+    operating = {}
+    rows = []
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) < 3 or words[0] not in (f"{name}_op", f"{name}_gain"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"not a number: '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"not finite: '{line.strip()}'")
+        if words[0].endswith("_op"):
+            if len(values) != 3:
+                raise BenchError(f"garbled line: '{line.strip()}'")
+            operating[values[0]] = values[1:]
+        else:
+            if values[0] not in operating:
+                raise BenchError(f"{name} gain at {values[0]} has no operating point")
+            rows.append((values[0], *operating[values[0]], values[1]))
+    if len(rows) < 5:
+        raise BenchError(f"the {name} sweep holds {len(rows)} points")
+    return np.array(rows)
+
+
+def nominal_point(log):
+    """Outputs, input and VCMB of the nominal operating point."""
+    for line in log.split("\n"):
+        words = line.split()
+        if words[:1] == ["nominal"]:
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise BenchError(f"not a number: '{line.strip()}'") from None
+            if len(values) != 5 or not all(math.isfinite(value) for value in values):
+                raise BenchError(f"garbled line: '{line.strip()}'")
+            return dict(zip(("outp", "outn", "vid", "vod", "vcmb"), values))
+    raise BenchError("no nominal operating point")
+
+
+def swing_limits(rows, share=GAIN_SHARE):
+    """Output levels, low and high, where the gain falls to share of its peak.
+
+    rows hold (level, outp, outn, gain) with both outputs at one level."""
+    level = 0.5 * (rows[:, 1] + rows[:, 2])
+    gain = rows[:, 3]
+    order = np.argsort(level)
+    level, gain = level[order], gain[order]
+    peak = int(np.argmax(gain))
+    threshold = share * gain[peak]
+    limits = []
+    for side in (range(peak, -1, -1), range(peak, len(gain))):
+        side = list(side)
+        outer = next((index for index in side if gain[index] < threshold), None)
+        if outer is None:
+            raise BenchError("the swing sweep does not reach the gain limit on both sides")
+        inner = side[side.index(outer) - 1]
+        share_of_step = (gain[inner] - threshold) / (gain[inner] - gain[outer])
+        limits.append(float(level[inner] + share_of_step * (level[outer] - level[inner])))
+    return limits[0], limits[1]
+
+
+def model_swing(low_half, high_half, share=GAIN_SHARE):
+    """VOUT_LOW and VOUT_HIGH of the model from the measured limits.
+
+    The model's output gain falls as (1 - x^4)^(5/4) across its half range
+    and reaches zero at VOUT_LOW and VOUT_HIGH. Its limits are placed so that
+    it loses the same share of its gain at the measured levels."""
+    x_share = (1 - share ** 0.8) ** 0.25
+    centre = 0.5 * (low_half + high_half)
+    half = 0.5 * (high_half - low_half) / x_share
+    return centre - half, centre + half
+
+
+def read_noise(path):
+    """Frequency, input-referred and output noise densities (V/rtHz)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] < 4 or data.shape[0] < 20:
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def check_noise(frequency, density, output):
+    """A .noise result that is negative, not finite or out of range fails.
+
+    A fully-on switch can read negative thermal noise, so every point is
+    checked, and the floor and the 1/f rise must both be there."""
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(output))):
+        raise BenchError("the noise spectrum holds values that are not finite")
+    if np.any(density <= 0) or np.any(output <= 0):
+        raise BenchError("the noise spectrum holds values at or below zero")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > 1.0 or frequency[-1] < 1e6:
+        raise BenchError("the noise spectrum does not run from 1 Hz to 1 MHz")
+    floor = float(np.median(density[(frequency >= 1e5) & (frequency <= 1e6)]))
+    if not 1e-9 <= floor <= 300e-9:
+        raise BenchError(f"noise floor of {floor:.3g} V/rtHz is implausible")
+    spot = float(np.interp(SPOT_HZ, frequency, density))
+    if not density[0] > spot > 0.5 * floor:
+        raise BenchError("the noise spectrum shows no 1/f rise toward 1 Hz")
+
+
+# ----------------------------------------------------------------------------
+# Chopper folding
+# ----------------------------------------------------------------------------
+
+
+def density_at(frequency, density, at):
+    """Power density (V^2/Hz) at each of at, log-log interpolated."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < frequency[0]):
+        raise ValueError("frequency below the noise spectrum")
+    power = np.log(np.asarray(density, dtype=float) ** 2)
+    return np.exp(np.interp(np.log(at), np.log(frequency), power))
+
+
+def chopped_density(frequency, density, at, chop_hz=CHOP_HZ):
+    """Input power density (V^2/Hz) at each of at with the chopper running.
+
+    A square-wave chopper moves the noise at f +- k f_chop, k odd, to f with
+    weight (2 / (k pi))^2 on each side. The harmonics run as far as the
+    spectrum does, and the weight left beyond it takes the density at the
+    spectrum's top, so a white spectrum comes back unchanged."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    total = np.zeros_like(at)
+    weight_left = 1.0
+    k = 1
+    while np.all(at + k * chop_hz <= frequency[-1]):
+        weight = (2 / (k * math.pi)) ** 2
+        total += weight * (density_at(frequency, density, np.abs(at - k * chop_hz))
+                           + density_at(frequency, density, at + k * chop_hz))
+        weight_left -= 2 * weight
+        k += 2
+    if k == 1:
+        raise ValueError("the noise spectrum stops below the chopper frequency")
+    return total + max(weight_left, 0.0) * density[-1] ** 2
+
+
+# ----------------------------------------------------------------------------
+# Noise estimate
+# ----------------------------------------------------------------------------
+
+
+def injection_gains(coefficients, frequency_hz):
+    """Output over a unit injection into each integrator's equation.
+
+    Rows are int1, int2 and int3. Injection into int1 is the ladder's own
+    input, into int3 the same ladder mirrored end for end, and into int2 follows
+    from int1's equation, V1 (1 - (1 + a11) w) - a21 V2 = q1."""
+    c = coefficients
+    frequency = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
+    w = np.exp(-2j * np.pi * frequency / CLOCK_HZ)
+    first = ladder_design.node_gains(dict(c, c_in1=1.0), frequency)
+    mirrored = dict(c_in1=1.0, c_11=c["c_33"], c_21=c["c_23"], c_12=c["c_32"],
+                    c_32=c["c_12"], c_23=c["c_21"], c_33=c["c_11"])
+    third = ladder_design.node_gains(mirrored, frequency)[::-1]
+    # H M = I read along M's first column: H1 M11 + H2 M21 = e1
+    unit = np.zeros_like(first)
+    unit[0] = 1.0
+    second = (unit - (1 - (1 + c["c_11"]) * w) * first) / (-w * c["c_12"])
+    return np.array([first[2], second[2], third[2]])
+
+
+def branch_sums(caps):
+    """Sum of branch capacitance into each integrator over its own."""
+    return np.array([sum(caps[name] for name in ladder_design.BRANCHES
+                         if ladder_design.TARGET[name] == integrator) / caps[integrator]
+                     for integrator in ladder_design.INTEGRATORS])
+
+
+def band_grid(band=BAND_HZ, points=2000):
+    return np.linspace(band[0], band[1], points)
+
+
+def output_power(caps, injected, band=BAND_HZ):
+    """In-band output noise power (V^2) from noise injected into each
+    integrator's equation, injected(f) giving one density row each."""
+    frequency = band_grid(band)
+    gains = injection_gains(ladder_design.coefficients_from_caps(caps), frequency)
+    density = np.asarray(injected(frequency), dtype=float)
+    return float(np.trapezoid(np.sum(np.abs(gains) ** 2 * density, axis=0), frequency))
+
+
+def opamp_factors(caps, frequency):
+    """|1 + S - w|^2 of each integrator, S its branch sum.
+
+    An op-amp's input noise e reaches its integrator's equation as
+    e (1 + S - w), because the branches take charge from a junction at e and
+    the output carries e too."""
+    w = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / CLOCK_HZ)
+    return np.array([np.abs(1 + total - w) ** 2 for total in branch_sums(caps)])
+
+
+def ktc_densities(caps, temperature_k):
+    """kT/C density (V^2/Hz) injected into each integrator's equation.
+
+    Each branch capacitor leaves kT/C of charge noise on each half in each
+    phase, so the differential charge into its integrator has variance
+    4 kT C per period. Sampled once a period, that is white up to half the
+    clock and folded into the band. The CMFB's switched capacitors act on the
+    common mode alone and add nothing to the differential output."""
+    densities = []
+    for integrator in ladder_design.INTEGRATORS:
+        fed = sum(caps[name] for name in ladder_design.BRANCHES
+                  if ladder_design.TARGET[name] == integrator)
+        variance = 4 * BOLTZMANN * temperature_k * fed / caps[integrator] ** 2
+        densities.append(variance * 2 / CLOCK_HZ)
+    return np.array(densities)
+
+
+def noise_powers(caps, opamp_density, temperature_k, band=BAND_HZ):
+    """In-band output noise power (V^2) of the chopped op-amps and of kT/C.
+
+    opamp_density(f) is the chopped input power density of one op-amp."""
+    opamp = output_power(caps, lambda f: opamp_factors(caps, f) * opamp_density(f), band)
+    ktc = ktc_densities(caps, temperature_k)
+    thermal = output_power(caps, lambda f: np.outer(ktc, np.ones_like(f)), band)
+    return opamp, thermal
+
+
+# ----------------------------------------------------------------------------
+# Netlist and header
+# ----------------------------------------------------------------------------
+
+
+def area_coefficient(caps, sizes):
+    """cap_cmim area capacitance (F/m^2) at the corner, from the run.
+
+    The kit scales only the area term at its cap corners, so the perimeter
+    term is taken off at its fixed 40 aF/um."""
+    values = []
+    for name, (width, length) in sizes.items():
+        perimeter = ladder_design.PERIMETER_F_PER_M * 2 * (width + length)
+        values.append((caps[name] - perimeter) / (width * length))
+    return float(np.median(values))
+
+
+def drawn_sizes(path):
+    """Width and length of every ladder capacitor in a ladder_caps file."""
+    text = Path(path).read_text()
+    sizes = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", "\n".join(
+            line[6:] for line in text.splitlines() if line.strip().lower().startswith(".param"))):
+        sizes[key.lower()] = float(value)
+    return {name: (sizes[f"{name}_w"], sizes[f"{name}_l"]) for name in ladder_design.NAMES}
+
+
+def subcircuit(netlist_text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", netlist_text)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def cmfb_share(netlist_text, area_f_per_m2):
+    """Share of the common-mode error that one refresh removes.
+
+    With the loop closed, CMC stays where stage 2 needs it, so a refresh
+    shares charge between the refresh capacitor (Cr) and the sense capacitor
+    with its coupling to CMC (Cs), and removes Cr / (Cr + Cs) of the error."""
+    body = subcircuit(netlist_text, "cmfb")
+    sense, refresh = [], []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if len(words) >= 4 and words[3].lower() == "cap_cmim":
+            values = {key.lower(): value for key, value in
+                      (word.split("=", 1) for word in words[4:] if "=" in word)}
+            width, length = spice_number(values["w"]), spice_number(values["l"])
+            capacitance = (area_f_per_m2 * width * length
+                           + ladder_design.PERIMETER_F_PER_M * 2 * (width + length))
+            nodes = {words[1].upper(), words[2].upper()}
+            (sense if "CMC" in nodes and nodes & {"OUTP", "OUTN"} else refresh).append(capacitance)
+        elif words[0][0].upper() == "C" and len(words) >= 4:
+            nodes = {words[1].upper(), words[2].upper()}
+            if "CMC" in nodes and nodes & {"OUTP", "OUTN"}:
+                sense.append(spice_number(words[3]))
+    if len(refresh) != 2 or not sense:
+        raise BenchError(f"the cmfb holds {len(refresh)} refresh capacitors, expected 2")
+    cs, cr = sum(sense) / 2, sum(refresh) / 2
+    return cr / (cr + cs)
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def header_temperature(header_text):
+    match = re.search(r"(?im)^\.temp\s+(\S+)", header_text)
+    if not match:
+        raise BenchError("the header sets no temperature")
+    return float(match.group(1)) + 273.15
+
+
+def ready_edges(root=ROOT):
+    match = re.search(r"parameter\s+int\s+READY_EDGES\s*=\s*(\d+)", (root / CTRL_RTL).read_text())
+    if not match:
+        raise BenchError(f"no READY_EDGES in {CTRL_RTL}")
+    return int(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+
+def run_deck(name, header, netlist, folder):
+    """Run one deck under the header and netlist. Its log, its named figures
+    and the CPU seconds of ngspice."""
+    deck, wanted = DECKS[name]
+    path = Path(folder) / f"model_{name}.sp"
+    path.write_text(compose(deck, header, netlist, {}))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # ngspice's notes go to stderr and can break a line of stdout, so the two
+    # are kept apart and both are searched for failures.
+    with open(Path(folder) / f"model_{name}.log", "w") as log, \
+            open(Path(folder) / f"model_{name}.err", "w") as errors:
+        code = subprocess.call(["ngspice", "-b", path.name], cwd=folder,
+                               stdout=log, stderr=errors)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (Path(folder) / f"model_{name}.log").read_text(errors="replace")
+    notes = (Path(folder) / f"model_{name}.err").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}, see model_{name}.log")
+
+    # A failed operating point falls back to a transient one, and KLU breaks
+    # .noise, so either voids the run.
+    if "transient op started" in (text + notes).lower():
+        raise BenchError(f"{name}: an operating point fell back to a transient, see model_{name}.err")
+    if "Using KLU" in text + notes:
+        raise BenchError(f"{name}: the run used KLU, see model_{name}.log")
+    try:
+        figures(notes, [])
+        return text, figures(text, wanted), cpu
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}, see model_{name}.log") from None
+
+
+def block_runs(header, netlist, folder):
+    """Every block figure at the corner, with the run records behind them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = {"cpu": {}}
+
+    _, caps, cpu = run_deck("caps", header, netlist, folder)
+    results["cpu"]["caps"] = cpu
+    caps = {name: caps["cap_" + name] for name in ladder_design.NAMES}
+    if not all(value > 0 for value in caps.values()):
+        raise BenchError("a ladder capacitor reads zero or less")
+    results["caps"] = caps
+
+    log, found, cpu = run_deck("opamp", header, netlist, folder)
+    results["cpu"]["opamp"] = cpu
+    a0 = 10 ** (found["a0_db"] / 20)
+    nominal = nominal_point(log)
+    low_half, high_half = swing_limits(sweep(log, "cm"))
+    low, high = model_swing(low_half, high_half)
+    frequency, density, output = read_noise(folder / NOISE_FILE)
+    check_noise(frequency, density, output)
+
+    netlist_text = Path(netlist).read_text(errors="replace")
+    area = area_coefficient(caps, drawn_sizes(ROOT / ladder_design.CAPS_FILE))
+    results.update({
+        "a0": a0,
+        "a0_db": found["a0_db"],
+        "gbw_hz": found["gbw_hz"],
+        "vos": nominal["vod"] / a0 - nominal["vid"],
+        "vout_half_low": low_half,
+        "vout_half_high": high_half,
+        "vout_low": low,
+        "vout_high": high,
+        "cmfb_share": cmfb_share(netlist_text, area),
+        "noise": (frequency, density),
+        "temperature_k": header_temperature(Path(header).read_text(errors="replace")),
+    })
+    return results
+
+
+def parameters_from(results):
+    """Model parameters from the block figures."""
+    params = {name.upper(): results["caps"][name] for name in ladder_design.NAMES}
+    params.update({
+        "A0": results["a0"],
+        "GBW_HZ": results["gbw_hz"],
+        "VOUT_LOW": results["vout_low"],
+        "VOUT_HIGH": results["vout_high"],
+        "VOS": results["vos"],
+        "CMFB_SHARE": results["cmfb_share"],
+        "READY_EDGES": ready_edges(),
+    })
+    # CM_RELEASE comes from no block run here and keeps the model's value.
+    params["CM_RELEASE"] = model_run.PARAMETERS["CM_RELEASE"][1]
+    missing = set(model_run.PARAMETERS) - set(params)
+    if missing:
+        raise BenchError("no value for " + ", ".join(sorted(missing)))
+    return params
+
+
+def extract_parameters(header, netlist, folder):
+    """Model parameters at the corner, from the block runs alone."""
+    return parameters_from(block_runs(header, netlist, folder))
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+
+def tone_record(params, folder, peak):
+    periods = int(math.ceil((SETTLE_S + WINDOW_TONES / TONE_HZ) * CLOCK_HZ))
+    record = model_run.run_tones(params, folder, [(TONE_HZ, peak)], periods)
+    thd = model_run.thd_pct(record, TONE_HZ, SETTLE_S)
+    gain = model_run.tone_gain_db(record, TONE_HZ, peak, SETTLE_S)
+    if not (math.isfinite(thd) and math.isfinite(gain)):
+        raise BenchError(f"the model run at {peak} V gives no finite THD or gain")
+    return thd, peak * 10 ** (gain / 20) / math.sqrt(2)
+
+
+def full_scale(params, folder, measure=tone_record):
+    """Largest differential output (Vrms) at 1 kHz within 1% THD, by
+    bisection on the input level in a bounded count of model runs."""
+    span = params["VOUT_HIGH"] - params["VOUT_LOW"]
+    low, high = 0.25 * span, 2.0 * span
+    runs = 0
+    thd_low, rms_low = measure(params, folder, low)
+    thd_high, _ = measure(params, folder, high)
+    runs += 2
+    if not thd_low <= THD_LIMIT_PCT < thd_high:
+        raise BenchError(f"THD of {thd_low:.3g} % and {thd_high:.3g} % at {low:.3g} and "
+                         f"{high:.3g} V do not bracket {THD_LIMIT_PCT} %")
+    while high / low > 1 + LEVEL_TOLERANCE:
+        if runs >= SEARCH_RUNS:
+            raise BenchError(f"the full-scale search did not close in {SEARCH_RUNS} runs")
+        middle = math.sqrt(low * high)
+        thd, rms = measure(params, folder, middle)
+        runs += 1
+        if thd <= THD_LIMIT_PCT:
+            low, rms_low = middle, rms
+        else:
+            high = middle
+    return rms_low, low, runs
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+
+def bench(header, netlist, folder):
+    """Every figure of the bench, in print order."""
+    results = block_runs(header, netlist, folder)
+    params = parameters_from(results)
+    frequency, density = results["noise"]
+    caps = results["caps"]
+
+    off_spot = float(np.interp(SPOT_HZ, frequency, density))
+    on_spot = math.sqrt(float(chopped_density(frequency, density, SPOT_HZ)[0]))
+    opamp_power, ktc_power = noise_powers(
+        caps, lambda f: chopped_density(frequency, density, f), results["temperature_k"])
+    noise_rms = math.sqrt(opamp_power + ktc_power)
+
+    fullscale_vrms, peak, runs = full_scale(params, Path(folder) / "model")
+    values = {
+        "dr_db": 20 * math.log10(fullscale_vrms / noise_rms),
+        "chop_gain_db": 20 * math.log10(off_spot / on_spot),
+        "a0_db": results["a0_db"],
+        "gbw_mhz": results["gbw_hz"] / 1e6,
+        "vout_low_v": results["vout_low"],
+        "vout_high_v": results["vout_high"],
+        "vout_half_low_v": results["vout_half_low"],
+        "vout_half_high_v": results["vout_half_high"],
+        "vos_mv": results["vos"] * 1e3,
+        "cmfb_share": results["cmfb_share"],
+        "noise_off_1k_nv": off_spot * 1e9,
+        "noise_on_1k_nv": on_spot * 1e9,
+        "noise_out_uv": noise_rms * 1e6,
+        "ktc_uv": math.sqrt(ktc_power) * 1e6,
+        "opamp_noise_uv": math.sqrt(opamp_power) * 1e6,
+        "fullscale_vrms": fullscale_vrms,
+        "fullscale_in_peak_v": peak,
+        "model_runs": runs,
+        "caps_cpu_s": results["cpu"]["caps"],
+        "opamp_cpu_s": results["cpu"]["opamp"],
+    }
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    return values
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        folder = Path(environment("SIGNOFF_DIR"))
+        values = bench(header, netlist, folder)
+    except (BenchError, OSError, RuntimeError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print("The noise figures are an estimate from .noise with chopper folding and kT/C.")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -114,9 +114,11 @@ The repository is laid out by kind of source.
 | xschem/ | Leaf schematics (tgate, opamp, cmfb, lshift, nonoverlap, bias) and symbols |
 | spice/ | Hand-written levels (branch, integrator, ladder, clkgen, baritone, the ctrl cosimulation view) and the generated capacitor sizes |
 | layout/ | The core's KLayout script and its renderer |
-| rtl/ | baritone_ctrl, its self-checking testbench and its make rules |
+| rtl/ | baritone_ctrl, its self-checking testbench, the reset test and their make rules |
+| model/ | The real-number SystemVerilog model of the filter, its testbenches and make rules |
+| flow/ | The OpenROAD flow configuration, constraints, flow script and timing script of baritone_ctrl |
 | benches/ | ngspice decks and the shared bench fixture |
 | scripts/ | Ladder design, core extraction, measurement, device-count and table scripts |
 | tests/ | Script tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | Configurations (the filter, the core, the clock crossings), the shared library and short benches (signoff/common/), the project's rows (signoff/rows/), the crossing runs outside CI (signoff/extra/), the copy of the locked limits, and the pending list |
-| doc/ | Design review table, design-failure notes, the schematic redraw record, the crossing-run table, the nominal ladder response and the layout plot |
+| doc/ | The datasheet and its plots, the design review table, design-failure notes, the schematic redraw record, the crossing-run table, the long sweeps, the nominal ladder response and the layout plot |

@@ -91,7 +91,8 @@ def merge_fingers(devices):
     merged = []
     groups = {}
     dropped = 0
-    for device in devices:
+    # The finger with the lowest name stands for its group, whatever Magic's order.
+    for device in sorted(devices, key=lambda device: natural_key(device["name"])):
         if device["model"].lower() not in MOS_MODELS:
             merged.append(device)
             continue
@@ -133,6 +134,20 @@ def merge_fingers(devices):
     return merged, dropped
 
 
+def natural_key(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def joined_capacitors(capacitors):
+    """One capacitor a net pair, the sum of Magic's, sorted by the pair."""
+    sums = {}
+    for _, first, second, text in capacitors:
+        pair = tuple(sorted((first, second), key=natural_key))
+        sums[pair] = sums.get(pair, 0.0) + value(text)
+    return [[f"C{index}", *pair, spice_number(total)]
+            for index, (pair, total) in enumerate(sorted(sums.items(), key=lambda item: [natural_key(net) for net in item[0]]))]
+
+
 def rewrite(text, cell, ports, ground="VSS"):
     """Magic's flat netlist with the given port order, merged fingers and a
     leak to ground on every net that only capacitors touch."""
@@ -164,11 +179,20 @@ def rewrite(text, cell, ports, ground="VSS"):
             if value(words[3]) == 0:
                 zeros += 1
                 continue
-            capacitors.append([words[0], net_name(words[1]), net_name(words[2]), *words[3:]])
+            # a trailing '$' starts Magic's comment (such as **FLOATING)
+            if len(words) > 4 and not words[4].startswith("$"):
+                raise SystemExit(f"extract_core: unexpected capacitor in {cell}: {line}")
+            capacitors.append([words[0], net_name(words[1]), net_name(words[2]), words[3]])
         elif inside:
             raise SystemExit(f"extract_core: unexpected line in {cell}: {line}")
 
     merged, dropped = merge_fingers(devices)
+
+    # Magic's order of devices and its split of couplings vary from one build
+    # to the next, and the order alone moves ngspice's timestep stops, so the
+    # netlist is written in one order: devices by name (merge_fingers), and
+    # one capacitor a net pair, sorted.
+    capacitors = joined_capacitors(capacitors)
 
     # nets that only capacitors reach get a leak, or the operating point is singular
     touched = set(ports)

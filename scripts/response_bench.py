@@ -5,11 +5,10 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import model_bench
 import model_run
-from spice_run import BenchError, environment, figures, project_link, run
+from spice_run import BenchError, figures, run, signoff_run
 
 DECK = "benches/response.sp"
 POST = ["python3", "scripts/response_post.py", "--start", "281.25e-6", "--stop", "781.25e-6"]
@@ -64,10 +63,7 @@ def model_figures(header, netlist, folder):
 
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        variables = {"ROOT": project_link(folder, Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
+        header, netlist, folder, variables = signoff_run()
 
         # The transistor figures go out first, so that a run whose model part
         # fails still shows them.

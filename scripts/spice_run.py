@@ -103,6 +103,14 @@ def environment(name):
     return value
 
 
+def signoff_run():
+    """signoff's header, netlist and run folder for a command bench, and the
+    names that its decks may hold."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    variables = {"ROOT": project_link(folder, Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
+    return environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, variables
+
+
 def run(name, deck, wanted, header, netlist, folder, variables):
     text = compose(deck, header, netlist, variables)
     path = folder / f"{name}.sp"

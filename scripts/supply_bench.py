@@ -15,9 +15,8 @@
 # printed too.
 
 import sys
-from pathlib import Path
 
-from spice_run import BenchError, environment, figures, project_link, run
+from spice_run import BenchError, run, signoff_run
 
 DECKS = {
     "macro": ("benches/supply.sp",
@@ -55,10 +54,7 @@ def add(macro, ctrl):
 
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        variables = {"ROOT": project_link(folder, Path.cwd()), "PDK_ROOT": environment("PDK_ROOT")}
+        header, netlist, folder, variables = signoff_run()
         results = {}
         for name, (deck, wanted) in DECKS.items():
             values, cpu = run(name, deck, wanted, header, netlist, folder, variables)

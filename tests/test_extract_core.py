@@ -77,10 +77,21 @@ def test_passives_and_capacitors_kept(netlist):
     assert devices["X6"]["model"] == "cap_cmim"
     assert devices["X7"]["model"] == "rppd"
     lines = text.splitlines()
-    for capacitor in ("C0 OUT IN 1.5f", "C1 OUT VSS 2.25f", "C2 a_100_200 VSS 0.4f",
-                      "C3 a_300_40 VSS 5.3f", "C4 OUT IN 0.2f"):
+    for capacitor in ("C0 IN OUT 1.7f", "C1 OUT VSS 2.25f", "C2 VSS a_100_200 400a",
+                      "C3 VSS a_300_40 5.3f"):
         assert capacitor in lines
-    assert summary["capacitors"] == 5
+    assert summary["capacitors"] == 4
+
+
+def test_order_of_the_extraction_does_not_matter():
+    text = CASE.read_text().splitlines()
+    body = [index for index, line in enumerate(text) if line[:1] in "XC"]
+    shuffled = list(text)
+    for index, source in zip(body, reversed(body)):
+        shuffled[index] = text[source]
+    first, _ = extract_core.rewrite(CASE.read_text(), "amp", PORTS)
+    second, _ = extract_core.rewrite("\n".join(shuffled) + "\n", "amp", PORTS)
+    assert first == second
 
 
 def test_zero_capacitor_dropped(netlist):

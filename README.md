@@ -18,35 +18,41 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in a fresh-clone CI run (`.ci/run` at commit a56d150, 2026-12-24, HOME empty). Every whole-filter figure comes from the schematic of the other blocks with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged); none comes from the model. The mismatch rows take the worst of 8 fixed-seed samples at tt. "not measured" means that ngspice stopped with "timestep too small" before the run could print the figure, and signoff/pending lists each such row with its reason.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit cba83ce (`.ci/run`, 2026-12-24, HOME empty). The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. In that run mismatch samples 1 and 8 stopped with "timestep too small" at 100 clock periods, so the three mismatch rows give the worst of all 8 samples from the earlier fresh-clone CI run at commit 0b7ee8a, whose netlist holds the same circuit (samples 2 to 7 of the run at cba83ce agree within 0.01 dB and 0.001 mV). "not measured" means that ngspice stopped before the run printed the figure, and signoff/pending lists each such row with its reason. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | met |
-| stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | met |
-| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | met, tt only by the limits |
-| offset (worst of 8 samples) | at most 3 mV | 0.28 mV | | | met |
-| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | met, stretch 60 dB met |
-| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | met, stretch 60 dB met |
-| wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | met |
-| idd_active | at most 1.0 mA | 0.442 mA | | | met, tt only by the limits |
-| idd_pd (85 C, after an active stretch) | at most 1 uA | not measured | 0.020 uA | 0.444 uA | open at tt |
-| stability_dm (worst integrator) | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | met |
-| stability_cm (worst integrator) | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | met |
-| logic_bench | 0 failures | 0 | | | met |
-| clk_gap (project) | at least 10 ns | 59.5 ns | 64.5 ns | 54.1 ns | met |
-| clk_lead (project) | at least 3 ns | 8.8 ns | 8.7 ns | 8.2 ns | met |
-| clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | met |
-| chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | met |
-| chop_missed (project) | 0 | 0 | 0 | 0 | met |
-| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | not measured | 3.6 V | open at ss_cold |
-| wake_out_low (project, lowest output after PD release) | at least 0.5 V | 0.38 V | 0.12 V | 0.70 V | not met (doc/failures/wakeup_output_dip.rst) |
-| wake_out_high (project) | at most 2.5 V | 1.78 V | 1.76 V | 1.78 V | met |
-| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.5 mV | met |
-| ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | met |
-| ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | transistors | met |
+| stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | transistors | met |
+| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | transistors | met, tt only by the limits |
+| dynamic_range (1% THD over in-band noise) | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | model and estimate | met |
+| chopper_noise (stretch, chopper off less on at 1 kHz) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | estimate | stretch not met |
+| offset (worst of 8 samples) | at most 3 mV | 0.29 mV | | | transistors, run at 0b7ee8a | met |
+| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | transistors, run at 0b7ee8a | met, stretch 60 dB met |
+| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | transistors, run at 0b7ee8a | met, stretch 60 dB met |
+| wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | transistors | met |
+| idd_active | at most 1.0 mA | 0.442 mA | | | transistors | met, tt only by the limits |
+| idd_pd (85 C, after an active stretch) | at most 1 uA | not measured | 0.020 uA | 0.444 uA | transistors | open at tt |
+| stability_dm (worst integrator) | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | transistors | met |
+| stability_cm (worst integrator) | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | transistors | met |
+| model_gain (model against transistors at 2 kHz) | at most 0.2 dB | 0.00001 dB | 0.0036 dB | 0.0042 dB | model and transistors | met |
+| logic_bench | 0 failures | 0 | | | RTL and model | met |
+| slack_setup (slow and fast, 5% derate) | at least 0 ns | 19.81 ns | | | routed logic | met |
+| slack_hold (slow and fast, 5% derate) | at least 0 ns | 0.105 ns | | | routed logic | met |
+| route_drc | 0 violations | 0 | | | routed logic | met |
+| clk_gap (project) | at least 10 ns | 59.5 ns | 64.5 ns | 54.1 ns | transistors | met |
+| clk_lead (project) | at least 3 ns | 8.8 ns | 8.7 ns | 8.2 ns | transistors | met |
+| clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | transistors | met |
+| chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | transistors | met |
+| chop_missed (project) | 0 | 0 | 0 | 0 | transistors | met |
+| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | not measured | 3.6 V | transistors | open at ss_cold |
+| wake_out_low (project, lowest output after PD release) | at least 0.5 V | 0.38 V | 0.12 V | 0.70 V | transistors | not met (doc/failures/wakeup_output_dip.rst) |
+| wake_out_high (project) | at most 2.5 V | 1.78 V | 1.76 V | 1.78 V | transistors | met |
+| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.5 mV | transistors | met |
+| ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
+| ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
-The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). In that CI run the mapped copy stopped ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt and pd_entry_states none at ss_cold, and the bias fault, which aims at idd_pd, stays pending because signoff holds that it can catch nothing while idd_pd fails without it. The rows of the model (dynamic_range, model_gain, chopper_noise) and of the logic flow (slack_setup, slack_hold, route_drc) have no bench yet. The run ended in SIGNOFF OPEN for signoff/baritone.toml, SIGNOFF PASS for signoff/core.toml and SIGNOFF PASS for signoff/crossings.toml (clock rows at the four level-shifter crossings).
+The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). The mapped copy stops ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt and pd_entry_states none at ss_cold, and the bias fault, which aims at idd_pd, stays pending because signoff holds that it can catch nothing while idd_pd fails without it. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench.
 
 ## 3. Pins
 
@@ -69,9 +75,15 @@ The op-amp and its CMFB are drawn by one KLayout script (layout/core.py) from th
 
 In the same CI run the core passed DRC and LVS in both cells, its layout fault (tests/faults/core_pair_crossed.patch, one input half's gate on the wrong net) was caught by LVS, and the row core_pm_dm (phase margin of the op-amp with its CMFB in int3 with its 5 pF load, extracted) read 67.2 deg at tt, 76.2 deg at ss_cold and 60.1 deg at ff_hot against at least 60 deg. The first drawing left a systematic offset of about -3 mV through unequal coupling of the two signal halves to the chopper lines; the routing now shields and mirrors those lines (doc/failures/extracted_offset.rst). The op-amp cell measures 178.2 x 189.6 um.
 
-## 5. Sign-off
+## 5. Model and control logic
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The CI run of section 2 ended in SIGNOFF OPEN for the whole filter, so the macro is not signed off.
+The behavioural model (model/baritone_model.sv) is real-number SystemVerilog that runs in Icarus. It steps the ladder's charge equations once per phase, with the op-amp's finite gain, its settling from the unity-gain frequency and each integrator's feedback factor, a smooth limit on each output, the chopped offset and the CMFB's refresh, and it holds baritone_ctrl for the power-down sequence. The model bench (scripts/model_bench.py) takes the model's parameters from block runs at each corner: the extracted op-amp with its CMFB in int3 with its real load (AC for the gain and unity-gain frequency, an output-level sweep for the range, .noise with the chopper held) and every ladder capacitor at the corner. It estimates the in-band noise from .noise with chopper folding and the kT/C of every switched capacitor, finds the full scale at 1% THD on the model, and prints dr_db and chop_gain_db. The response bench runs the same block runs and the model with the transistor record's tones and prints model_err_db. `make sweeps` records the model's frequency response and THD against level at the three corners, with the longest transistor record of the same run, in doc/sweeps.rst, and `make datasheet-plots` draws the datasheet's curves.
+
+baritone_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/flow.py (CORNERS slow and fast, the kit's own Liberty), and OpenSTA then times the routed netlist with the flow's extracted parasitics at each corner alone with a 5% derate. The logic bench runs three Icarus testbenches: the self-checking testbench of baritone_ctrl, the reset test, which fails on any unknown output from the first PD assertion through PD pulses at both CLK levels, both chopper states and down to 1 ns, and the power-down testbench around the model, which checks chop static, READY low and the outputs at VCM in PD, and READY only after the model's outputs have settled.
+
+## 6. Sign-off
+
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The whole filter is not signed off: rows stand on the pending list, and the CI run of section 2 ended in SIGNOFF FAIL for signoff/baritone.toml because two mismatch samples stopped (section 2), with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml.
 
 The main job runs the response bench at the typical corner:
 
@@ -81,13 +93,13 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
     make test
 
-`.ci/run` installs the pinned Python packages and calls `make test`. The short benches at the crossings of the ranges run outside CI with `make crossing-runs`, which writes doc/crossing_runs.rst.
+`.ci/run` installs the pinned Python packages and calls `make test`. Outside CI, `make crossing-runs` runs the short benches at the crossings of the ranges and writes doc/crossing_runs.rst, `make sweeps RUN_DIR=... RUN_NAME=...` runs the model's long sweeps with the parameters of a whole sign-off run and writes doc/sweeps.rst, and `make datasheet-plots` with the same variables draws the datasheet's curves (doc/*.png other than the layout).
 
-## 6. Crossing runs
+## 7. Crossing runs
 
 `make crossing-runs` runs the wakeup, supply, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit d2bf003, on the first drawing of the core, failures included. The clock rows and stability_cm held at all six; stability_dm read 59.7 deg at fast silicon, 3.0 V and 85 C, below its 60 deg; wake_out_low missed at four of the five corners whose wakeup run finished, as at the locked corners; one wakeup run stopped with "timestep too small"; and the mapped ctrl of the supply bench stopped at several corners. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml.
 
-## 7. Devices and simulation cost
+## 8. Devices and simulation cost
 
 The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 44 kit cells.
 
@@ -105,7 +117,7 @@ The records follow section 6 of the plan: response 200 clock periods at each cor
 
 The budget of 3 s a clock period at tt is not met, and no setting that cuts the timepoints runs through: the stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst). The whole CI run took 66.6 minutes of wall time and 432 CPU minutes, against the aim of 30 minutes, and the fullscale run alone took 57 minutes against the 25-minute limit for a run.
 
-## 8. Repository
+## 9. Repository
 
 The repository is laid out by kind of source.
 

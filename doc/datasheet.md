@@ -1,0 +1,196 @@
+# baritone-filter datasheet
+
+baritone-filter is a hard macro for the receive path of the POTS line codec on a VoIP access-gateway chip. It is a fully differential switched-capacitor lowpass on IHP SG13G2 (sg13_hv MOS, cap_cmim): a third-order Chebyshev LDI ladder with 0.1 dB ripple and a 3400 Hz passband edge, clocked at 256 kHz. The first stage of each of its three op-amps is chopped at 128 kHz, half the clock, which moves the op-amp's 1/f noise and offset out of the voice band. The analog core runs from VDD (3.0 to 3.6 V), and a small control block, which divides the clock, sequences power-down and reports READY, runs from VDDD (1.08 to 1.32 V).
+
+Every figure in this datasheet names the run that made it and its source: the transistors (the schematic of every block, with the drawn op-amp and CMFB simulated from their extracted layout), the behavioural model, or an estimate. Section 11 lists the runs. The macro is not signed off, because rows of the specification and of the project stand open, and section 10 lists what is not met.
+
+## 1. Block diagram
+
+The signal flows from left to right.
+
+```
+            +---------------------- ladder (3 bottom-plate integrators) ------------------+
+ INP/INN -->| branch -> [int1] <-> [int2] <-> [int3] -> OUTP/OUTN (5 pF each to ground)   |
+            |           opamp+cmfb  opamp+cmfb  opamp+cmfb                                |
+            +----------------^-------------------------^-----------------------^----------+
+                             | phases, chopper         | 10 uA each            | VCM
+ CLK, PD -->[ctrl, VDDD]--->[clkgen: level shift, non-overlap, drivers]   [bias <- IBIAS]
+            READY <--+
+```
+
+Each integrator holds a two-stage Miller op-amp with an input chopper ahead of the input pair and an output chopper between stage 1 and stage 2, and a switched-capacitor CMFB that acts on the stage-2 current sources. The branches are bottom-plate switched, and every summing-junction switch opens on an early phase.
+
+## 2. Pins
+
+The macro has the following pins.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | input | VDD | Differential input at 1.5 V common mode, 1.0 Vrms differential full scale |
+| OUTP, OUTN | output | VDD | Differential output at VCM, each loaded by 5 pF to ground |
+| VCM | input | VDD | 1.5 V reference for the output and op-amp input common mode |
+| IBIAS | input | VDD | 10 uA reference current sunk into the macro |
+| CLK | input | VDDD | 256 kHz filter clock, 50% duty cycle |
+| PD | input | VDDD | Power-down, active high, asynchronous |
+| READY | output | VDDD | High from the 10th CLK rising edge after PD falls |
+| VDD | supply | | Analog supply |
+| VDDD | supply | | Logic supply |
+| VSS | supply | | Common ground |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below. The three corners of section 4 take process, supply and temperature together: tt (3.3 V, 1.2 V, 27 C), ss_cold (slow MOS, worst-case resistors and capacitors, 3.0 V, 1.08 V, -40 C) and ff_hot (fast MOS, best-case passives, 3.6 V, 1.32 V, 85 C).
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 256 | | kHz |
+| CLK and PD edges (bench) | | 2 | | ns |
+| VCM | | 1.5 | | V |
+| IBIAS, sunk into the pin | | 10 | | uA |
+| Input common mode | | 1.5 | | V |
+| Load on each output | | 5 | | pF |
+
+## 4. Electrical characteristics
+
+The table below holds every row of the specification at each corner where it runs, with the limit and the margin to it at the worst corner. Mismatch rows give the worst of 8 fixed-seed samples at tt.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | 0.295 dB | transistors |
+| Attenuation at 8 kHz relative to 2 kHz | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | 1.70 dB | transistors |
+| THD at 1 kHz, 1.0 Vrms differential output | at most 1 % | 0.026 % | | | 0.97 % | transistors, tt only |
+| Dynamic range at 1% THD | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | 16.1 dB | model and noise estimate |
+| Chopper-on input noise below chopper-off at 1 kHz (stretch) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | -2.0 dB | estimate from .noise |
+| Offset, differential output, worst sample | at most 3 mV | 0.29 mV | | | 2.71 mV | transistors, mismatch |
+| PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 64.0 dB | | | 18.0 dB | transistors, mismatch |
+| PSRR from ground at 20 kHz, worst sample | at least 46 dB | 72.0 dB | | | 26.0 dB | transistors, mismatch |
+| Wake-up, PD release to output CM within 10 mV | at most 50 us | 7.8 us | 19.5 us | 15.6 us | 30.5 us | transistors |
+| Active current, VDD, VDDD and IBIAS | at most 1.0 mA | 0.442 mA | | | 0.558 mA | transistors, tt only |
+| Power-down current at 85 C, clock running | at most 1 uA | no figure | 0.020 uA | 0.444 uA | 0.556 uA | transistors |
+| Differential loop phase margin, worst integrator | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | 0.1 deg | transistors |
+| Common-mode loop phase margin, worst integrator | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | 8.0 deg | transistors |
+| Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.00001 dB | 0.0036 dB | 0.0042 dB | 0.196 dB | model and transistors |
+
+The specification's stretch goals of 60 dB PSRR are met (64.0 dB from VDD and 72.0 dB from ground). The mismatch rows come from the earlier CI run of section 11, whose netlist holds the same circuit. In the run at commit cba83ce, samples 1 and 8 stopped with "timestep too small" at 100 clock periods, and samples 2 to 7 read at most 0.22 mV of offset and at least 63.97 dB and 72.05 dB of PSRR. The order in which the extraction listed its elements differed between the two builds, and that order alone moves ngspice's stops, so the project's extraction now writes its netlist in one fixed order. The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
+
+## 5. Power-down and wake-up
+
+PD clears every register of the control block at once. In PD the phases stop in a fixed state, the bias is off, OUTP, OUTN and every summing junction are tied to VCM, and the CMFB's control node is tied to the rail that turns the stage-2 current sources off, so no node floats and nothing toggles. After PD falls, the sequence counts CLK rising edges as follows.
+
+| Edge | Event |
+|---|---|
+| 2 | The two-flop synchronizer releases the bias and the phases, with the integrators still in reset |
+| 2 to 4 | The CMFB sense capacitors are precharged with the bias live |
+| 4 | The integrators are released |
+| 10 | READY rises (36.6 us at 256 kHz) |
+
+The wake-up figures below come from the wakeup bench (active for 40 us, 20 us in PD, then 150 us).
+
+| Quantity | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|
+| Wake-up, PD release to output CM within 10 mV | 7.8 us | 19.5 us | 15.6 us | at most 50 us |
+| READY after PD release | 36.6 us | 36.6 us | 36.6 us | at most 50 us |
+| READY after the output CM has settled | 28.8 us | 17.0 us | 20.9 us | after wake-up |
+| Output CM less VCM when the integrators are released | 2.3 mV | 29.0 mV | 13.5 mV | at most 75 mV |
+| Lowest output after PD release | 0.38 V | 0.12 V | 0.70 V | at least 0.5 V (not met) |
+| Highest output after PD release | 1.78 V | 1.76 V | 1.78 V | at most 2.5 V |
+
+When the bias starts, the stage-2 drivers start ahead of the current sources and pull one output below 0.5 V for about 1 us at tt and ss_cold (section 10). The output common mode is back within 10 mV of VCM well ahead of READY at every corner.
+
+## 6. Typical curves
+
+The curves below are generated by scripts/datasheet_plots.py from the runs of section 11 and say so on each plot.
+
+The frequency response of the nominal ladder, the model at each corner and the transistor points at 2 kHz and 8 kHz:
+
+![Frequency response](response.png)
+
+The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, 1 ms window, 1 kHz bins). The harmonics lie 80 dB and more below the tone, the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.0007 %:
+
+![Full-scale spectrum](spectrum.png)
+
+The wake-up at tt (transistors): PD falls at time zero, after 40 us active and 20 us in PD:
+
+![Wake-up](wakeup.png)
+
+The op-amp's input-referred noise with the chopper held, from .noise, and with the chopper running, from the folding estimate (tt):
+
+![Noise estimate](noise.png)
+
+## 7. Noise and dynamic range
+
+Dynamic range is the full-scale output at 1% THD over the in-band output noise from 20 Hz to 4 kHz. Both are estimates. The full scale comes from the behavioural model at 1 kHz, with the op-amp's gain, bandwidth and output range taken from block runs at the same corner. The noise comes from .noise of the op-amp with the chopper held, folded around the odd harmonics of 128 kHz, each integrator's share carried through its noise gain to the output, and the kT/C noise of every switched capacitor. ngspice has no periodic noise analysis, so no figure here is a simulation of the switched circuit's noise.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Op-amp input noise at 1 kHz, chopper held | 248 nV/rtHz | 217 nV/rtHz | 269 nV/rtHz |
+| Op-amp input noise at 1 kHz, chopped | 30.1 nV/rtHz | 25.4 nV/rtHz | 33.9 nV/rtHz |
+| Output noise, 20 Hz to 4 kHz | 61.9 uVrms | 52.0 uVrms | 71.2 uVrms |
+| of which kT/C | 61.6 uVrms | 51.8 uVrms | 70.8 uVrms |
+| of which the op-amps | 6.3 uVrms | 5.3 uVrms | 7.1 uVrms |
+| Full scale at 1% THD (model) | 2.09 Vrms | 1.89 Vrms | 2.27 Vrms |
+| Dynamic range | 90.6 dB | 91.2 dB | 90.1 dB |
+
+The model's full scale lies above the specification's 1.0 Vrms, at which the transistors read 0.026 % THD. Taken at 1.0 Vrms, the dynamic range would be 84.2 dB at tt and 83.0 dB at ff_hot.
+
+## 8. Behavioural model
+
+The model (model/baritone_model.sv, real-number SystemVerilog in Icarus) steps the ladder's charge equations once per phase, with the op-amp's finite gain, its settling from the unity-gain frequency and the feedback factor of each integrator, a smooth output limit, the chopped offset and the CMFB's refresh, and it holds the control block for the power-down sequence. Its parameters come from block runs at each corner, which the model bench and the response bench both make.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Op-amp DC gain (A0) | 79.6 dB | 81.6 dB | 77.2 dB |
+| Unity-gain frequency in place (GBW_HZ) | 8.71 MHz | 10.09 MHz | 8.07 MHz |
+| Output range, half-gain points | 0.49 to 2.83 V | 0.46 to 2.57 V | 0.53 to 3.06 V |
+| CMFB share of the CM error removed per refresh | 0.499 | 0.499 | 0.499 |
+
+The model's gain at 2 kHz lies within 0.0042 dB of the transistors' at every corner (section 4), and its attenuation at 8 kHz within 0.01 dB. The long sweeps of the model (frequency response from 100 Hz to 127 kHz and THD against level at each corner) are recorded, with the long transistor record, in doc/sweeps.rst.
+
+## 9. Control logic and layout
+
+The control block (rtl/baritone_ctrl.sv) goes through the kit's stock OpenROAD flow for ihp-sg13g2 with the slow and fast Liberty corners, and is timed after routing with its extracted parasitics and a 5% derate. The table below gives its figures.
+
+| Quantity | Value |
+|---|---|
+| Worst setup slack, slow and fast | 19.81 ns |
+| Worst hold slack, slow and fast | 0.105 ns |
+| Violations left after detailed routing | 0 |
+| Cells, area | 61, 947 um2 |
+
+Its self-checking testbench, the reset test (which fails on any unknown output) and the testbench of the power-down sequence around the model read 0 failures.
+
+The op-amp and its CMFB are drawn by one KLayout script from the kit's PCells. The op-amp cell measures 178.2 x 189.6 um. Both cells are DRC-clean and LVS-matched, and the phase margin of the extracted op-amp with its CMFB in int3 with 5 pF reads 67.2, 76.2 and 60.1 deg at tt, ss_cold and ff_hot.
+
+![Core layout](core_layout.png)
+
+## 10. Application information
+
+- PD must be high while the supplies ramp, so that the control block starts from its cleared state. It may be released once VDD, VDDD, VCM, IBIAS and CLK are stable.
+- IBIAS expects a 10 uA current sunk into the pin from a mirror on VDD. PD opens the IBIAS path, so the source must tolerate its output going open.
+- VCM must hold 1.5 V at the macro and carries the reset and precharge currents at each PD release.
+- CLK must run during PD release and wake-up, since the sequence counts its edges. The current in PD was measured with CLK running.
+- READY can be taken as the point from which the output is valid.
+
+The rows not met, and the cases left open, are listed below.
+
+| Item | Figure | Status |
+|---|---|---|
+| Lowest output after PD release (project row, at least 0.5 V) | 0.38 V at tt, 0.12 V at ss_cold | not met after three recorded attempts. The stage-2 drivers start ahead of the current sources when the bias starts. The fix needs a VCMB replica that runs while the drivers are held, in the op-amp and its layout |
+| Power-down current at tt and 85 C | no figure | ngspice stops with "timestep too small" on the mapped copy of the control block at the PD entry, so the supply bench gives no figure there. The other corners read 0.020 uA (ss_cold) and 0.444 uA (ff_hot) |
+| PD entry from both chopper states at ss_cold (project row) | no figure | the same stop at ss_cold |
+| Bias fault | not judged | it aims at the power-down current at tt and 85 C, which has no figure |
+| Chopper noise reduction (stretch) | 18.0 to 18.6 dB | stretch goal of 20 dB not met. The stage-1 1/f noise still dominates at 128 kHz |
+| Differential phase margin at ff_hot | 60.1 deg | met by 0.1 deg. A crossing run at fast silicon, 3.0 V and 85 C read 59.7 deg on the first drawing of the core |
+| CPU per clock period at tt | 7.8 to 8.1 s | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
+
+## 11. Runs
+
+The figures above come from the runs below.
+
+| Run | Figures |
+|---|---|
+| Fresh-clone CI run at commit cba83ce (`signoff run signoff/baritone.toml` and `signoff run signoff/core.toml`) | every figure of sections 4 to 9 except the three mismatch rows, and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |
+| Fresh-clone CI run at commit 0b7ee8a | the offset and PSRR rows of section 4, worst of all 8 samples |

@@ -54,9 +54,10 @@ that covers it in this project.
        core is drawn and extracted.
      - high
      - The first circuit fault sits in the bias cell, which stays schematic,
-       and is aimed at idd_pd on the supply bench, whose PD current is taken
-       after an active stretch. It stays pending while idd_pd has no figure
-       at tt and 85 C, where signoff holds that it can catch nothing. The
+       and is caught on the supply bench's macro deck, whose PD current is
+       taken after an active stretch: the project row ipd_macro reads that
+       deck alone, because the mapped ctrl deck stops at tt and 85 C and
+       leaves idd_pd without a figure there. The
        second sits in the ladder design script (the unit capacitor written
        two decades small) and is caught by dynamic_range, a figure of the
        model bench. A decade-small unit leaves dynamic_range met, at 80 dB.
@@ -284,4 +285,4 @@ the test or run that covers each.
      - fixed
      - The retiming latches have no keeper, so PDH alone sets the slave, and
        the supply bench enters PD from both chopper states.
-     - supply bench, row pd_entry_states; clkgen bench
+     - supply bench's macro deck, row pd_entry_states; clkgen bench

@@ -10,6 +10,9 @@
 #   ipd_ua        PD current, the worse of the two PD windows
 #   ipd_first_ua, ipd_second_ua   each PD window
 #
+# With --macro-only it runs the macro deck alone and prints its own figures
+# with macro_pd_ua, the worse of its two PD windows.
+#
 # It starts in the project's root and works in $SIGNOFF_DIR. It exits non-zero
 # when a simulation fails or a figure is missing. Each deck's own figures are
 # printed too.
@@ -53,10 +56,16 @@ def add(macro, ctrl):
 # ----------------------------------------------------------------------------
 
 def main():
+    macro_only = sys.argv[1:] == ["--macro-only"]
+    if sys.argv[1:] and not macro_only:
+        print(f"supply_bench: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        return 2
     try:
         header, netlist, folder, variables = signoff_run()
         results = {}
         for name, (deck, wanted) in DECKS.items():
+            if macro_only and name != "macro":
+                continue
             values, cpu = run(name, deck, wanted, header, netlist, folder, variables)
             results[name] = values
             # Each deck's own figures go out as it ends, so that a run whose
@@ -65,6 +74,11 @@ def main():
                 print(f"{figure} = {value:.6g}")
             if cpu is not None:
                 print(f"{name}_cpu_s = {cpu:.1f}")
+        if macro_only:
+            macro = results["macro"]
+            worse = max(macro["macro_pd_first_ua"], macro["macro_pd_second_ua"])
+            print(f"macro_pd_ua = {worse:.6g}")
+            return 0
         for name, value in add(results["macro"], results["ctrl"]).items():
             print(f"{name} = {value:.6g}")
     except (BenchError, OSError) as error:

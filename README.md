@@ -45,14 +45,15 @@ The table below gives each row of the specification's locked limits and the proj
 | clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | transistors | met |
 | chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | transistors | met |
 | chop_missed (project) | 0 | 0 | 0 | 0 | transistors | met |
-| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | not measured | 3.6 V | transistors | open at ss_cold |
+| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | 3.0 V | 3.6 V | transistors, macro deck | met |
+| ipd_macro (project, PD current of the macro's own pins) | at most 1 uA | 0.0013 uA | 0.00038 uA | 0.051 uA | transistors, macro deck | met |
 | wake_out_low (project, lowest output after PD release) | at least 0.5 V | 0.38 V | 0.12 V | 0.70 V | transistors | not met (doc/failures/wakeup_output_dip.rst) |
 | wake_out_high (project) | at most 2.5 V | 1.78 V | 1.76 V | 1.78 V | transistors | met |
 | wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.5 mV | transistors | met |
 | ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
 | ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
-The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). The mapped copy stops ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt and pd_entry_states none at ss_cold, and the bias fault, which aims at idd_pd, stays pending because signoff holds that it can catch nothing while idd_pd fails without it. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench.
+The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). The mapped copy stops ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt. The rows that need no current of ctrl's own (pd_entry_states and ipd_macro, the PD current into the macro's own pins after an active stretch) read the macro deck alone, as the bench supply_macro, so that a stop in the ctrl deck does not take their figures with it. In the CI run at cba83ce these two rows still read the supply bench, whose ss_cold run lost its figures to the ctrl deck's stop, and their figures in the table come from the macro deck of that run's supply bench (the same deck). The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_macro, which reads 10.03 uA with the fault at tt (`signoff sim` of supply_macro on a patched copy of the tree that became the next commit). The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench.
 
 ## 3. Pins
 

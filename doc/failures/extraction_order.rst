@@ -39,3 +39,11 @@ equal byte for byte, and a test shuffles the elements of a small extraction
 and expects the same netlist. The stops themselves are not removed by this:
 the fixed order makes every build simulate the same netlist, so a CI run's
 outcome is repeatable for a given commit.
+
+4. Outcome
+==========
+
+In the fresh-clone CI run at commit 5f8cd97, which builds the extracted core
+in the fixed order, all 8 mismatch samples ran through their 180 clock
+periods, with the worst offset 0.286 mV (sample 1) and the worst PSRR 63.97 dB
+from VDD (sample 4) and 72.03 dB from ground (sample 6).

@@ -210,3 +210,10 @@ The pin loads moved the stop from one corner to another and the other three
 changes moved it within the record, as in every attempt before. The deck is
 left as it was, so that idd_active keeps its figure at tt, and the pending
 list keeps idd_pd at tt and 85 C and pd_entry_states at ss_cold open.
+
+In the fresh-clone CI run at commit 5f8cd97 the ctrl deck stopped once, at tt
+and 85 C at the PD rise at 20.25 T (79.1024 us, "trouble with node clk"), and
+ran through at tt and 27 C, at ss_cold and 85 C (0.0186 uA of ctrl's own in
+PD) and at ff_hot and 85 C (0.393 uA). pd_entry_states and ipd_macro now read
+the macro deck alone (the bench supply_macro), which ran all 55 periods at
+every corner, so the pending list keeps only idd_pd at tt and 85 C open.

@@ -18,7 +18,7 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit cba83ce (`.ci/run`, 2026-12-24, HOME empty). The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. In that run mismatch samples 1 and 8 stopped with "timestep too small" at 100 clock periods, so the three mismatch rows give the worst of all 8 samples from the earlier fresh-clone CI run at commit 0b7ee8a, whose netlist holds the same circuit (samples 2 to 7 of the run at cba83ce agree within 0.01 dB and 0.001 mV). "not measured" means that ngspice stopped before the run printed the figure, and signoff/pending lists each such row with its reason. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 5f8cd97 (`.ci/run`, 2026-12-24, HOME empty). The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. "not measured" means that ngspice stopped before the run printed the figure, and signoff/pending lists each such row with its reason. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,9 +27,9 @@ The table below gives each row of the specification's locked limits and the proj
 | thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | transistors | met, tt only by the limits |
 | dynamic_range (1% THD over in-band noise) | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | model and estimate | met |
 | chopper_noise (stretch, chopper off less on at 1 kHz) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | estimate | stretch not met |
-| offset (worst of 8 samples) | at most 3 mV | 0.29 mV | | | transistors, run at 0b7ee8a | met |
-| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | transistors, run at 0b7ee8a | met, stretch 60 dB met |
-| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | transistors, run at 0b7ee8a | met, stretch 60 dB met |
+| offset (worst of 8 samples) | at most 3 mV | 0.29 mV | | | transistors, mismatch | met |
+| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
+| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
 | wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | transistors | met |
 | idd_active | at most 1.0 mA | 0.442 mA | | | transistors | met, tt only by the limits |
 | idd_pd (85 C, after an active stretch) | at most 1 uA | not measured | 0.020 uA | 0.444 uA | transistors | open at tt |
@@ -53,7 +53,7 @@ The table below gives each row of the specification's locked limits and the proj
 | ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
 | ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
-The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). The mapped copy stops ngspice at tt and 85 C and at ss_cold, so idd_pd has no figure at tt. The rows that need no current of ctrl's own (pd_entry_states and ipd_macro, the PD current into the macro's own pins after an active stretch) read the macro deck alone, as the bench supply_macro, so that a stop in the ctrl deck does not take their figures with it. In the CI run at cba83ce these two rows still read the supply bench, whose ss_cold run lost its figures to the ctrl deck's stop, and their figures in the table come from the macro deck of that run's supply bench (the same deck). The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_macro, which reads 10.03 uA with the fault at tt (`signoff sim` of supply_macro on a patched copy of the tree that became the next commit). The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench.
+The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). In the CI run of this section the mapped copy stopped ngspice at tt and 85 C, so idd_pd has no figure at tt; it ran through at ss_cold and ff_hot. The rows that need no current of ctrl's own (pd_entry_states and ipd_macro, the PD current into the macro's own pins after an active stretch) read the macro deck alone, as the bench supply_macro, so that a stop in the ctrl deck does not take their figures with it. The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_macro, which read 10.01 to 10.09 uA with the fault over the three corners in the fault run of the CI run of this section. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, which read 70.1 to 71.2 dB with the fault, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench, which counted 877 failures, both in the same run.
 
 ## 3. Pins
 
@@ -84,7 +84,7 @@ baritone_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/
 
 ## 6. Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The whole filter is not signed off: rows stand on the pending list, and the CI run of section 2 ended in SIGNOFF FAIL for signoff/baritone.toml because two mismatch samples stopped (section 2), with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The whole filter is not signed off: rows stand on the pending list, and the CI run of section 2 ended in SIGNOFF OPEN for signoff/baritone.toml (idd_pd and wake_out_low open, both on the pending list; all three of its faults caught), with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml.
 
 The main job runs the response bench at the typical corner:
 
@@ -104,19 +104,20 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 44 kit cells.
 
-The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56, supply 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. Its wall times, which are the CPU times of those single-thread runs, were as follows.
+The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56, supply and supply_macro 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. The times below are those of its single-thread runs: for the supply decks ngspice's own analysis time, for the others the span from the deck's writing to its last output.
 
 | Bench | Run | Time | Per clock period |
 |---|---|---|---|
-| response | tt, ss_cold, ff_hot | 1570, 1628, 1575 s | 7.8 to 8.1 s |
-| fullscale | tt | 3443 s | 8.9 s |
-| mismatch | each of 8 samples | 1425 to 1597 s | 7.9 to 8.9 s |
-| wakeup | tt, ss_cold, ff_hot | 422 to 447 s | 7.5 to 8.0 s |
-| supply | tt (macro deck, ctrl deck) | 243 s, 173 s | 4.4 s (macro deck, PD periods included) |
-| clkgen | tt | 159 s | |
-| stability | tt | 7 s | |
+| response | tt, ss_cold, ff_hot | 1603, 1593, 1600 s | 8.0 s |
+| fullscale | tt | 3257 s | 8.5 s |
+| mismatch | each of 8 samples | 1396 to 1494 s | 7.8 to 8.3 s |
+| wakeup | tt, ss_cold, ff_hot | 349 to 377 s | 6.2 to 6.7 s |
+| supply | tt (macro deck, ctrl deck) | 197 s, 117 s | 3.6 s (macro deck, PD periods included) |
+| supply_macro | tt, ss_cold, ff_hot | 280, 283, 267 s | 4.9 to 5.2 s (PD periods included) |
+| clkgen | tt | 199 s | |
+| stability | tt | 8 s | |
 
-The budget of 3 s a clock period at tt is not met, and no setting that cuts the timepoints runs through: the stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst). The whole CI run took 66.6 minutes of wall time and 432 CPU minutes, against the aim of 30 minutes, and the fullscale run alone took 57 minutes against the 25-minute limit for a run.
+The budget of 3 s a clock period at tt is not met, and no setting that cuts the timepoints runs through: the stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst). The whole CI run took 64.0 minutes of wall time (3841 s), against the aim of 30 minutes and the limit of 45, and its ngspice runs took about 417 CPU minutes in all, summed as above, the fault and crossing runs included; the fullscale run alone took 54 minutes against the 25-minute limit for a run.
 
 ## 9. Repository
 

@@ -75,7 +75,7 @@ The table below holds every row of the specification at each corner where it run
 | Common-mode loop phase margin, worst integrator | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | 8.0 deg | transistors |
 | Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.00001 dB | 0.0036 dB | 0.0042 dB | 0.196 dB | model and transistors |
 
-The specification's stretch goals of 60 dB PSRR are met (64.0 dB from VDD and 72.0 dB from ground). The mismatch rows come from the earlier CI run of section 11, whose netlist holds the same circuit. In the run at commit cba83ce, samples 1 and 8 stopped with "timestep too small" at 100 clock periods, and samples 2 to 7 read at most 0.22 mV of offset and at least 63.97 dB and 72.05 dB of PSRR. The order in which the extraction listed its elements differed between the two builds, and that order alone moves ngspice's stops, so the project's extraction now writes its netlist in one fixed order. The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
+The specification's stretch goals of 60 dB PSRR are met (64.0 dB from VDD and 72.0 dB from ground). All 8 mismatch samples ran through in the run of section 11; the worst offset is 0.286 mV (sample 1), and the worst PSRR 63.97 dB from VDD (sample 4) and 72.03 dB from ground (sample 6). The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
 
 ## 5. Power-down and wake-up
 
@@ -183,7 +183,7 @@ The rows not met, and the cases left open, are listed below.
 | Power-down current at tt and 85 C | no figure | ngspice stops with "timestep too small" on the mapped copy of the control block at the PD entry, so the supply bench gives no figure there. The other corners read 0.020 uA (ss_cold) and 0.444 uA (ff_hot) |
 | Chopper noise reduction (stretch) | 18.0 to 18.6 dB | stretch goal of 20 dB not met. The stage-1 1/f noise still dominates at 128 kHz |
 | Differential phase margin at ff_hot | 60.1 deg | met by 0.1 deg. A crossing run at fast silicon, 3.0 V and 85 C read 59.7 deg on the first drawing of the core |
-| CPU per clock period at tt | 7.8 to 8.1 s | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
+| CPU per clock period at tt | 8.0 s (response, 200 periods in 1603 s) | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
 
 ## 11. Runs
 
@@ -191,5 +191,4 @@ The figures above come from the runs below.
 
 | Run | Figures |
 |---|---|
-| Fresh-clone CI run at commit cba83ce (`signoff run signoff/baritone.toml` and `signoff run signoff/core.toml`) | every figure of sections 4 to 9 except the three mismatch rows, and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |
-| Fresh-clone CI run at commit 0b7ee8a | the offset and PSRR rows of section 4, worst of all 8 samples |
+| Fresh-clone CI run at commit 5f8cd97 (`signoff run signoff/baritone.toml` and `signoff run signoff/core.toml`, 2026-12-24, HOME empty) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |

@@ -98,7 +98,7 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 ## 7. Crossing runs
 
-`make crossing-runs` runs the wakeup, supply, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit d2bf003, on the first drawing of the core, failures included. The clock rows and stability_cm held at all six; stability_dm read 59.7 deg at fast silicon, 3.0 V and 85 C, below its 60 deg; wake_out_low missed at four of the five corners whose wakeup run finished, as at the locked corners; one wakeup run stopped with "timestep too small"; and the mapped ctrl of the supply bench stopped at several corners. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml.
+`make crossing-runs` runs the wakeup, supply, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit 4a48257, whose circuit is that of commit d2bf003, on the first drawing of the core, failures included. The clock rows and stability_cm held at all six; stability_dm read 59.7 deg at fast silicon, 3.0 V and 85 C, below its 60 deg; wake_out_low missed at four of the five corners whose wakeup run finished, as at the locked corners; one wakeup run stopped with "timestep too small"; and the mapped ctrl of the supply bench stopped at several corners. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml.
 
 ## 8. Devices and simulation cost
 

@@ -20,6 +20,7 @@ C {ipin.sym} 100 -250 0 0 {name=p10 lab=CH2B}
 C {iopin.sym} 100 -200 0 1 {name=p11 lab=IBP}
 C {ipin.sym} 100 -440 0 0 {name=p12 lab=PDH}
 C {ipin.sym} 100 -410 0 0 {name=p13 lab=PDHB}
+C {ipin.sym} 100 -380 0 0 {name=p16 lab=HOLD}
 C {iopin.sym} 1000 -420 0 1 {name=p14 lab=VDD}
 C {iopin.sym} 200 420 0 1 {name=p15 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -280 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -326,3 +327,23 @@ C {lab_wire.sym} 1970 170 1 0 {name=l34 lab=CMS}
 C {lab_wire.sym} 3560 -100 0 0 {name=l35 lab=G2P}
 C {lab_wire.sym} 5120 60 1 0 {name=l36 lab=X}
 C {lab_wire.sym} 5300 -140 0 0 {name=l37 lab=VCMB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 560 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4320 560 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3640 530 3640 510 {lab=G2P}
+N 3600 560 3580 560 {lab=HOLD}
+N 3640 590 3640 610 {lab=CMS}
+N 3640 560 3660 560 {lab=VSS}
+N 4340 530 4340 510 {lab=G2N}
+N 4300 560 4280 560 {lab=HOLD}
+N 4340 590 4340 610 {lab=CMS}
+N 4340 560 4360 560 {lab=VSS}
+C {lab_pin.sym} 3640 510 0 1 {name=l60 lab=G2P}
+C {lab_pin.sym} 3580 560 0 0 {name=l61 lab=HOLD}
+C {lab_pin.sym} 3640 610 0 1 {name=l62 lab=CMS}
+C {lab_pin.sym} 3660 560 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 4340 510 0 1 {name=l64 lab=G2N}
+C {lab_pin.sym} 4280 560 0 0 {name=l65 lab=HOLD}
+C {lab_pin.sym} 4340 610 0 1 {name=l66 lab=CMS}
+C {lab_pin.sym} 4360 560 0 1 {name=l67 lab=VSS}
+T {wake-up hold, driver gates to CMS
+from pda release to edge 3} 3700 600 0 0 0.18 0.18 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 260 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
 T {INP} -50 -6 0 0 0.15 0.15 {}
@@ -48,10 +48,13 @@ L 4 -80 180 -60 180 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=PDHB dir=in}
 T {PDHB} -50 174 0 0 0.15 0.15 {}
 L 4 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
-T {VDD} -50 194 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=HOLD dir=in}
+T {HOLD} -50 194 0 0 0.15 0.15 {}
 L 4 -80 220 -60 220 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
-T {VSS} -50 214 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VDD dir=inout}
+T {VDD} -50 214 0 0 0.15 0.15 {}
+L 4 -80 240 -60 240 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=VSS dir=inout}
+T {VSS} -50 234 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}

@@ -2,11 +2,11 @@
 * ----------------------------------------------------------------------------
 * supply.sp  PD, active, PD, active, PD
 * ----------------------------------------------------------------------------
-* One of the two decks of the supply bench, which scripts/supply_bench.py
+* One of the three decks of the supply bench, which scripts/supply_bench.py
 * runs and adds. This one holds the macro with the co-simulated ctrl, whose
 * kit output buffers are counted on its VDDD pin. ctrl's own current comes
-* from benches/supply_ctrl.sp, a copy of ctrl mapped to kit cells on its
-* own. Held in one deck with the macro, that copy stopped ngspice at CLK and
+* from benches/supply_ctrl.sp and benches/supply_ctrl_pd.sp, copies of ctrl
+* mapped to kit cells on their own. Held in one deck with the macro, that copy stopped ngspice at CLK and
 * PD edges (see the failure note on the supply bench). The deck runs under
 * signoff's header and netlist for the corner, which hold the analog leaf
 * cells, so it includes the kit's standard cells of ctrl's buffers itself.
@@ -54,13 +54,14 @@ meas tran pb_vcm   avg i(vi_vcm)   from=191.40625u to=214.84375u
 meas tran pb_inp   avg i(vi_inp)   from=191.40625u to=214.84375u
 meas tran pb_inn   avg i(vi_inn)   from=191.40625u to=214.84375u
 
-* Current drawn out of VCM, INP or INN counts as much as current drawn in,
-* since on the chip the driver of that pin takes it from its own supply.
-let macro_pd_first_ua  = 1e6 * (pa_vdd + pa_vddd + pa_ibias + abs(pa_vcm) + abs(pa_inp) + abs(pa_inn))
-let macro_pd_second_ua = 1e6 * (pb_vdd + pb_vddd + pb_ibias + abs(pb_vcm) + abs(pb_inp) + abs(pb_inn))
+* Each pin's current counts by its magnitude, since on the chip the driver
+* of that pin takes current drawn out of it, as well as current drawn in,
+* from its own supply.
+let macro_pd_first_ua  = 1e6 * (abs(pa_vdd) + abs(pa_vddd) + abs(pa_ibias) + abs(pa_vcm) + abs(pa_inp) + abs(pa_inn))
+let macro_pd_second_ua = 1e6 * (abs(pb_vdd) + abs(pb_vddd) + abs(pb_ibias) + abs(pb_vcm) + abs(pb_inp) + abs(pb_inn))
 let macro_pd_vcm_ua    = 1e6 * abs(pb_vcm)
-let macro_active_ma    = 1e3 * (on_vdd + on_vddd + on_ibias)
-let macro_active_vdd_ma = 1e3 * on_vdd
+let macro_active_ma    = 1e3 * (abs(on_vdd) + abs(on_vddd) + abs(on_ibias))
+let macro_active_vdd_ma = 1e3 * abs(on_vdd)
 * CH1 swings rail to rail, so this step is near VDD when the two entries
 * found the chopper in opposite states, and near 0 when in the same state.
 let pd_ch1_step_v      = abs(ch1_first - ch1_second)

@@ -1,15 +1,18 @@
-* supply_ctrl  current of ctrl mapped to kit cells, on its own
+* supply_ctrl  active current of ctrl mapped to kit cells, on its own
 * ----------------------------------------------------------------------------
-* supply_ctrl.sp  the same CLK and PD as the macro deck of the supply bench
+* supply_ctrl.sp  ctrl active from PD release to 20 T
 * ----------------------------------------------------------------------------
-* The second deck of the supply bench (scripts/supply_bench.py adds it to
-* benches/supply.sp). ctrl as Yosys maps it to the kit's standard cells runs
-* from the same CLK and PD as the macro, and drives what ctrl drives in the
-* macro: the four level shifters of clkgen, here on the bench's VDD, whose VDD
-* current is not counted (the macro's own shifters are), and the READY pin
-* load. Only its VDDD current is taken. Its output buffers are the five kit
-* buffers that the macro deck already counts, so they are counted twice,
-* which can only raise the figures.
+* ctrl as Yosys maps it to the kit's standard cells runs from the same CLK
+* and PD as the macro deck, and drives what ctrl drives in the macro: the
+* level shifters of clkgen, here on the bench's VDD, whose VDD current is not
+* counted (the macro's own shifters are), and the READY pin load. Only its
+* VDDD current is taken. Its output buffers are the kit buffers that the
+* macro deck already counts, so they are counted twice, which can only raise
+* the figures.
+*
+* The record ends at 20 T, ahead of the PD entry at 20.25 T. A PD rising
+* edge in this deck was where the mapped cells most often stopped ngspice,
+* and ctrl's PD current comes from benches/supply_ctrl_pd.sp instead.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/ctrl/ctrl_cells.spice
@@ -27,17 +30,17 @@ Xload_rst  rstl  shift_rst  shift_rstb  vddd vdd vss lshift
 Xload_pd   pdal  shift_pd   shift_pdb   vddd vdd vss lshift
 Cready     ready      0         10f
 
+* pin loads of the macro's fixture
+Cpin_clk   clk        0         0.2p
+Cpin_pd    pd         0         0.2p
+
 .save i(vi_vddd)
 
 .control
-tran 100n 214.84375u 0 uic
+tran 100n 78.125u 0 uic
 rusage all
-meas tran on_vddd avg i(vi_vddd) from=46.875u    to=78.125u
-meas tran pa_vddd avg i(vi_vddd) from=101.5625u  to=125.0u
-meas tran pb_vddd avg i(vi_vddd) from=191.40625u to=214.84375u
-let ctrl_active_ua    = 1e6 * on_vddd
-let ctrl_pd_first_ua  = 1e6 * pa_vddd
-let ctrl_pd_second_ua = 1e6 * pb_vddd
-print ctrl_active_ua ctrl_pd_first_ua ctrl_pd_second_ua
+meas tran on_vddd avg i(vi_vddd) from=46.875u to=78.125u
+let ctrl_active_ua = 1e6 * abs(on_vddd)
+print ctrl_active_ua
 .endc
 .end

@@ -217,3 +217,64 @@ ran through at tt and 27 C, at ss_cold and 85 C (0.0186 uA of ctrl's own in
 PD) and at ff_hot and 85 C (0.393 uA). pd_entry_states and ipd_macro now read
 the macro deck alone (the bench supply_macro), which ran all 55 periods at
 every corner, so the pending list keeps only idd_pd at tt and 85 C open.
+
+8. ctrl's PD current from a deck that holds PD
+==============================================
+
+PD sets or clears every register of ctrl asynchronously (the reset test of
+the logic bench fails on any unknown output from the first PD assertion), so
+ctrl holds the same state in PD whatever ran before. The copy's PD current
+is therefore taken from a deck of its own that holds PD from time zero, with
+the clock running, and has no PD edge (benches/supply_ctrl_pd.sp). The copy's
+active current comes from a deck that ends at 20 T, ahead of the PD entry
+(benches/supply_ctrl.sp). Both carry the 0.2 pF CLK and PD pin loads of the
+macro's fixture, and the deck checks that ctrl sits in its PD state. The
+macro deck runs once at each condition and its rows read the same bench, so
+the second run of the macro deck (the bench supply_macro) is gone.
+
+Each line is a scratch run of one ctrl deck under the corner's header
+(schematic leaf cells, one thread, ngspice 45), in ctrl's own microamperes.
+The deck as it stood before is the 55-period deck without pin loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - tt, 27 C
+     - tt, 85 C
+     - ss_cold, 85 C
+     - ff_hot, 85 C
+   * - deck as it stood, PD current
+     - 0.02612
+     - stopped (CI at 5f8cd97)
+     - 0.0186 (CI at 5f8cd97)
+     - 0.39305
+   * - PD held, no pin loads
+     - 0.02615
+     - 0.07429
+     - 0.01866
+     - 0.39305
+   * - PD held, with pin loads
+     - 0.02588
+     - 0.07405
+     - 0.01861
+     - 0.39269
+   * - deck as it stood, active current
+     - 0.10824
+     - stopped
+     - not run
+     - 0.54857
+   * - active to 20 T, with pin loads
+     - 0.10826
+     - 0.16416
+     - 0.08756
+     - 0.54778
+
+The held deck agrees with the deck as it stood within 1% wherever both ran,
+and it ran through at every corner, at ss_cold and -40 C too (0.01276 uA),
+in about 15 s. The active deck stopped at ss_cold and -40 C at a CLK rise
+(11 T with the pin loads, 15 T without them), as the copy did before. No
+row reads the active current there, because idd_active is bounded at tt
+only, and every PD row of the supply bench is read at 85 C, so the bench
+does not run at ss_cold and -40 C.

@@ -76,8 +76,10 @@ OPAMP_ROWS = [
         res("R2", "rhigh", "CMS", "D1B", 0.5, 680, 9),
     ])],
     [(None, [
+        mos("M26", N, "G2P", "HOLD", "CMS", 1, 0.45),
         mos("M22", N, "G2P", "PDH", "VSS", 1, 0.45),
         mos("M23", N, "G2N", "PDH", "VSS", 1, 0.45),
+        mos("M27", N, "G2N", "HOLD", "CMS", 1, 0.45),
         mos("M5", N, "D1A", "CMS", "VSS", 4, 2),
         mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
         mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
@@ -124,18 +126,18 @@ OPAMP_CAPS = [
     cap("C2", "ZN", "OUTN", 30, 30),
 ]
 
-OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB VDD VSS"
+OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS"
 
 # Spines left to right. The two halves of the differential path sit on
 # opposite sides, so no P net runs beside its N twin. The clock lines that
 # reach devices take the first spines, so each clock track crosses the P and
 # N spines alike. X stands beside OUTP to cover it from the clock tracks as
 # GB covers OUTN.
-OPAMP_SPINES = """PDH CH1 CH2 PDHB X OUTP ZP INP CH1B IBP VDD CMS VSS CMC VCMB CH2B INN
+OPAMP_SPINES = """HOLD PDH CH1 CH2 PDHB X OUTP ZP INP CH1B IBP VDD CMS VSS CMC VCMB CH2B INN
                   ZN OUTN GB D1B G2N TAIL G2P D1A GA"""
 OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
 OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
-OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB"
+OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB HOLD"
 
 CMFB_ROWS = [
     [(None, [

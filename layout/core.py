@@ -128,13 +128,14 @@ OPAMP_CAPS = [
 
 OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS"
 
-# Spines left to right. The two halves of the differential path sit on
-# opposite sides, so no P net runs beside its N twin. The clock lines that
-# reach devices take the first spines, so each clock track crosses the P and
-# N spines alike. X stands beside OUTP to cover it from the clock tracks as
-# GB covers OUTN.
-OPAMP_SPINES = """HOLD PDH CH1 CH2 PDHB X OUTP ZP INP CH1B IBP VDD CMS VSS CMC VCMB CH2B INN
-                  ZN OUTN GB D1B G2N TAIL G2P D1A GA"""
+# Spines left to right. Each net of one half has the mirror neighbours of its
+# twin, and ground spines bracket the gates and stage-1 outputs of each half.
+# The plate nets stand left of the clock spines, nearest the MIM column, and
+# the clock lines come before every signal, so each clock track crosses the
+# spines of both halves alike. CH1B and CH2B reach no device here.
+OPAMP_SPINES = """VSS OUTP ZP VSS ZN OUTN VSS HOLD PDH CH1 CH2 PDHB CH1B CH2B
+                  VSS GA D1A G2P VSS INP VDD IBP CMS X TAIL CMC VCMB VDD INN VSS
+                  G2N D1B GB VSS"""
 OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
 OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
 OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB HOLD"
@@ -350,16 +351,21 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         n_nets += [net for net in negative if net in nets and net not in n_nets]
         clock = [net for net in nets if net in clock_nets]
         quiet = [net for net in nets if net not in clock + p_nets + n_nets]
+        # ground tracks close each half's group on both sides, so the
+        # quiet tracks between them face the P and N tracks alike
         if p_nets and n_nets and not quiet:
-            order = p_nets + [None] + n_nets
+            order = [""] + p_nets + [None] + n_nets + [""]
+        elif p_nets or n_nets:
+            order = [""] + p_nets + [""] + quiet + [""] + n_nets + [""]
+            order = [net for index, net in enumerate(order)
+                     if net != "" or index == 0 or order[index - 1] != ""]
         else:
-            order = p_nets + quiet + n_nets
+            order = quiet
         if clock:
-            closing = [""] if p_nets or n_nets else []
             if way == "up":
-                order = [""] + clock + [""] + order + closing
+                order = [""] + clock + order if order[:1] == [""] else [""] + clock + [""] + order
             else:
-                order = closing + order + [""] + clock + [""]
+                order = order + clock + [""] if order[-1:] == [""] else order + [""] + clock + [""]
         placed_tracks, shields = {}, []
         for net in order:
             if net == "":
@@ -419,7 +425,9 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     if missing:
         sys.exit(f"{name}: no spine position for {' '.join(sorted(missing))}")
     spine_order = [net for net in spine_order if net in spine_nets]
-    spine_x = {net: index * SPINE for index, net in enumerate(spine_order)}
+    spine_x = {}
+    for index, net in enumerate(spine_order):
+        spine_x.setdefault(net, []).append(index * SPINE)
     rows_x = len(spine_order) * SPINE + 3.0
 
     # rows and their pin wires
@@ -435,26 +443,38 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             left, right_x = span.get(ty, (rows_x + px, rows_x + px))
             span[ty] = (min(left, rows_x + px), max(right_x, rows_x + px))
 
-    # tracks, extended to their spines
+    # tracks, extended to their spines, with a via on every spine they pass
     spine_pads = {}
     for channel, channel_shields in zip(tracks, shields):
-        ends = []
+        extent = {}
         for (way, net), ty in channel.items():
             left, right_x = span[ty]
             if net in spine_x:
-                left = spine_x[net]
-                drawing.via3(left, ty)
-                spine_pads.setdefault(net, []).append(ty)
-            right_x = max(right_x, left + 0.6)
-            drawing.horizontal("Metal3", ty, left, right_x)
+                left = spine_x[net][0]
+                for x in spine_x[net]:
+                    drawing.via3(x, ty)
+                    spine_pads.setdefault((net, x), []).append(ty)
+            extent[way, net] = [left, max(right_x, left + 0.6)]
+
+        # twin tracks share one extent, so each sees the same length of its
+        # neighbours and crosses the same spines
+        for (way, net), ends in extent.items():
+            other = extent.get((way, twin.get(net)))
+            if other:
+                ends[0] = other[0] = min(ends[0], other[0])
+                ends[1] = other[1] = max(ends[1], other[1])
+        ends = []
+        for (way, net), (left, right_x) in extent.items():
+            drawing.horizontal("Metal3", channel[way, net], left, right_x)
             ends += [left, right_x]
 
-        # shields span the whole channel and hang from the ground spine
+        # shields span the whole channel and hang from every ground spine
+        grounds = spine_x[SHIELD]
         for ty in channel_shields:
-            ground = spine_x[SHIELD]
-            drawing.via3(ground, ty)
-            drawing.horizontal("Metal3", ty, min(ends + [ground]), max(ends + [ground]))
-            spine_pads.setdefault(SHIELD, []).append(ty)
+            for x in grounds:
+                drawing.via3(x, ty)
+                spine_pads.setdefault((SHIELD, x), []).append(ty)
+            drawing.horizontal("Metal3", ty, min(ends + grounds), max(ends + grounds))
 
     # MIM units in a column left of the spines
     cap_y = 0
@@ -465,36 +485,41 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         drawing.pcell("cmim", x, cap_y, w=f"{w}u", l=f"{l}u")
 
         # bottom plate on Metal5 along the lower edge
-        bottom_x = spine_x[entry["bottom"]]
+        bottom_x = spine_x[entry["bottom"]][0]
         by = cap_y + 0.3
         drawing.box("Metal5", x + w, by - 0.3, bottom_x + 0.31, by + 0.3)
         drawing.via4(bottom_x, by)
-        spine_pads.setdefault(entry["bottom"], []).append(by)
+        spine_pads.setdefault((entry["bottom"], bottom_x), []).append(by)
 
         # top plate on TopMetal1 along the upper edge, down to Metal5
-        top_x = spine_x[entry["top"]]
+        top_x = spine_x[entry["top"]][0]
         ty = cap_y + l - 0.2 - 0.82
         drawing.box("TopMetal1", x + w - 2, ty - 0.82, top_x + 0.82, ty + 0.82)
         drawing.square("TopVia1", top_x, ty, 0.42)
         drawing.via4(top_x, ty)
-        spine_pads.setdefault(entry["top"], []).append(ty)
+        spine_pads.setdefault((entry["top"], top_x), []).append(ty)
         cap_y += l + CAP_GAP
 
-    # spines and port labels
-    for net, x in spine_x.items():
-        pads = sorted(spine_pads.get(net, [0]))
-        low, high = pads[0], max(pads[-1], pads[0] + 1)
-        drawing.vertical("Metal4", x, low, high)
+    # spines and port labels, the label on the first spine of a net
+    for net, positions in spine_x.items():
+        for x in positions:
+            pads = sorted(spine_pads.get((net, x), [0]))
+            low, high = pads[0], max(pads[-1], pads[0] + 1)
+            drawing.vertical("Metal4", x, low, high)
 
-        # pads closer than the Metal4 space are joined, or they leave a notch
-        for lower, upper in zip(pads, pads[1:]):
-            if upper - lower < LINE + 0.21:
-                drawing.box("Metal4", x - LINE / 2, lower, x + LINE / 2, upper)
-        if net in port_nets:
-            pin = drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
-            label = pya.DText(net, pya.DTrans(pin.center().x, pin.center().y))
+            # pads closer than the Metal4 space are joined, or they leave a notch
+            for lower, upper in zip(pads, pads[1:]):
+                if upper - lower < LINE + 0.21:
+                    drawing.box("Metal4", x - LINE / 2, lower, x + LINE / 2, upper)
+            if x != positions[0]:
+                continue
+            label = pya.DText(net, pya.DTrans(x, high - 0.15))
             cell.shapes(drawing.layer["Metal4.text"]).insert(label)
-            cell.shapes(drawing.layer["Metal4.pin"]).insert(label)
+
+            # inner nets are named on the text layer alone, for the extraction
+            if net in port_nets:
+                drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
+                cell.shapes(drawing.layer["Metal4.pin"]).insert(label)
     return cell
 
 

@@ -60,6 +60,25 @@ def subckt_ports(text, cell):
     raise SystemExit(f"extract_core: no subcircuit {cell}")
 
 
+def schematic_nets(text, cell):
+    """Every net of the cell's subcircuit, ports and inner nets."""
+    nets, inside = set(), False
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell.lower()
+            if inside:
+                nets.update(word for word in words[2:] if "=" not in word)
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            nets.update(read_instance(line)["nets"])
+    return nets
+
+
 def read_instance(line):
     words = line.split()
     params = [word for word in words[1:] if "=" in word]
@@ -219,9 +238,9 @@ def rewrite(text, cell, ports, ground="VSS"):
 # ----------------------------------------------------------------------------
 
 def port_labels_only(source, target, ports):
-    """A copy of the GDS with every text but the port labels removed. The
-    PCells label each NWell 'well', and Magic joins equal labels, so wells of
-    different nets would be shorted."""
+    """A copy of the GDS with every text but the labels of schematic nets
+    removed. The PCells label each NWell 'well', and Magic joins equal labels,
+    so wells of different nets would be shorted."""
     import pya
 
     layout = pya.Layout()
@@ -265,7 +284,8 @@ def main():
     ports = subckt_ports(Path(arguments.schematic).read_text(), arguments.cell)
 
     labelled = folder / f"{arguments.cell}.gds"
-    port_labels_only(Path(arguments.gds), labelled, set(ports))
+    nets = schematic_nets(Path(arguments.schematic).read_text(), arguments.cell)
+    port_labels_only(Path(arguments.gds), labelled, nets)
     text, summary = rewrite(run_magic(arguments.cell, labelled, folder), arguments.cell, ports)
 
     out.write_text(text)

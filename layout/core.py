@@ -134,9 +134,9 @@ OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VD
 # the clock lines come before every signal, so each clock track crosses the
 # spines of both halves alike. CH1B and CH2B reach no device here.
 OPAMP_SPINES = """VSS OUTP ZP VSS ZN OUTN VSS HOLD PDH CH1 CH2 PDHB CH1B CH2B
-                  VSS GA D1A G2P VSS INP VDD IBP CMS X TAIL CMC VCMB VDD INN VSS
-                  G2N D1B GB VSS"""
-OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
+                  VSS GA VSS D1A VSS G2P VSS INP VDD IBP CMS X TAIL CMC VCMB VDD INN
+                  VSS G2N VSS D1B VSS GB VSS"""
+OPAMP_POSITIVE = "OUTP ZP | INP | GA | D1A | G2P"
 OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
 OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB HOLD"
 
@@ -341,13 +341,23 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     # from, between two ground shields, so every P and N pin wire crosses
     # them alike and no P or N track runs beside them. A third shield beyond
     # the signals gives the N tracks the same ground neighbour as the P ones.
-    positive, negative = positive.split(), negative.split()
+    # A bar in the P list puts a ground track between the nets on either side.
+    p_order = positive.split()
+    positive = [net for net in p_order if net != "|"]
+    negative = [net for net in negative.split() if net != "|"]
     twin = dict(zip(positive, negative))
+    twin.update(zip(negative, positive))
     clock_nets = set(clocks.split())
 
     def stack(nets, y, way):
-        p_nets = [net for net in positive if net in nets]
-        n_nets = [twin[net] for net in reversed(p_nets) if twin[net] in nets]
+        p_nets, bar = [], False
+        for net in p_order:
+            if net == "|":
+                bar = bool(p_nets)
+            elif net in nets:
+                p_nets += [""] * bar + [net]
+                bar = False
+        n_nets = [twin[net] if net else "" for net in reversed(p_nets) if not net or twin[net] in nets]
         n_nets += [net for net in negative if net in nets and net not in n_nets]
         clock = [net for net in nets if net in clock_nets]
         quiet = [net for net in nets if net not in clock + p_nets + n_nets]
@@ -357,6 +367,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             order = [""] + p_nets + [None] + n_nets + [""]
         elif p_nets or n_nets:
             order = [""] + p_nets + [""] + quiet + [""] + n_nets + [""]
+        if p_nets or n_nets:
             order = [net for index, net in enumerate(order)
                      if net != "" or index == 0 or order[index - 1] != ""]
         else:

@@ -34,7 +34,9 @@ MARGIN     = 1.20     # row edge to the first track
 DEVICE_GAP = 1.20
 TAP        = 1.0
 GROUP_GAP  = 4.0
-CAP_GAP    = 4.0
+CAP_GAP    = 2.0
+MIM_AREA   = 1.5      # fF/um2
+MIM_EDGE   = 0.04     # fF/um
 SHIELD     = "VSS"
 
 # ----------------------------------------------------------------------------
@@ -54,6 +56,22 @@ def res(name, kind, plus, minus, w, l, segments=1):
 
 def cap(name, top, bottom, w, l):
     return dict(name=name, kind="cmim", top=top, bottom=bottom, w=w, l=l)
+
+
+# The units of a capacitor are squares whose plate and edge terms add up to
+# those of the schematic's single plate, so the value stays while the drawn
+# area falls a little short of the schematic's.
+def unit_side(w, l, units):
+    target = (MIM_AREA * w * l + 2 * MIM_EDGE * (w + l)) / units
+    side = (-4 * MIM_EDGE + (16 * MIM_EDGE ** 2 + 4 * MIM_AREA * target) ** 0.5) / (2 * MIM_AREA)
+    return round(side / 0.005) * 0.005
+
+
+# One column of units, bottom to top, with a dummy on VSS at each end
+def cap_column(order, plates, side):
+    column = [cap("dummy", "VSS", "VSS", side, side)]
+    column += [cap(name, *plates[name], side, side) for name in order.split()]
+    return column + [cap("dummy", "VSS", "VSS", side, side)]
 
 
 def interleave(first, second, units):
@@ -121,10 +139,9 @@ OPAMP_ROWS = [
     ])],
 ]
 
-OPAMP_CAPS = [
-    cap("C1", "ZP", "OUTP", 30, 30),
-    cap("C2", "ZN", "OUTN", 30, 30),
-]
+# C1 and C2 (30 x 30 um each) as four units apiece in common-centroid order
+OPAMP_CAPS = cap_column("C1 C2 C2 C1 C2 C1 C1 C2", {"C1": ("ZP", "OUTP"), "C2": ("ZN", "OUTN")},
+                        unit_side(30, 30, 4))
 
 OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS"
 
@@ -160,12 +177,11 @@ CMFB_ROWS = [
     ])],
 ]
 
-CMFB_CAPS = [
-    cap("C3", "RBP", "RAP", 13, 13),
-    cap("C1", "CMC", "OUTP", 13, 13),
-    cap("C2", "CMC", "OUTN", 13, 13),
-    cap("C4", "RBN", "RAN", 13, 13),
-]
+# C1 to C4 (13 x 13 um each) as two units apiece, mirrored about the middle
+CMFB_CAPS = cap_column("C3 C1 C2 C4 C4 C2 C1 C3",
+                       {"C1": ("CMC", "OUTP"), "C2": ("CMC", "OUTN"), "C3": ("RBP", "RAP"),
+                        "C4": ("RBN", "RAN")},
+                       unit_side(13, 13, 2))
 
 CMFB_PORTS = "OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B RST RSTB PDH PDHB VDD VSS"
 

@@ -106,14 +106,18 @@ def net_name(net):
 
 def merge_fingers(devices):
     """Parallel MOS fingers joined into one device each, with w, ng, areas and
-    perimeters summed. Devices with all four terminals on one net are dropped."""
+    perimeters summed. Devices with every terminal on one net (MOS and MIM
+    dummies) are dropped. MIM units stay apart, each with its own mismatch."""
     merged = []
     groups = {}
     dropped = 0
     # The finger with the lowest name stands for its group, whatever Magic's order.
     for device in sorted(devices, key=lambda device: natural_key(device["name"])):
         if device["model"].lower() not in MOS_MODELS:
-            merged.append(device)
+            if len(set(device["nets"])) == 1 and device["model"].lower().startswith("cap_"):
+                dropped += 1
+            else:
+                merged.append(device)
             continue
         drain, gate, source, bulk = device["nets"]
         if drain == gate == source == bulk:

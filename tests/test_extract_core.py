@@ -114,3 +114,18 @@ def test_missing_port_label_fails():
 def test_extra_port_fails():
     with pytest.raises(SystemExit, match="not in the schematic: VDD"):
         extract_core.rewrite(CASE.read_text(), "amp", ["IN", "OUT", "VSS"])
+
+
+def test_mim_units_kept_and_dummy_dropped():
+    units = Path(__file__).parent / "cases" / "extract_core_units.spice"
+    text, summary = extract_core.rewrite(units.read_text(), "amp", PORTS)
+    devices = [extract_core.read_instance(line) for line in text.splitlines() if line.startswith("X")]
+    mims = [device for device in devices if device["model"] == "cap_cmim"]
+    assert [device["nets"] for device in mims] == [["Z", "OUT"], ["Z", "OUT"]]
+    assert summary["dummies_dropped"] == 1
+
+
+def test_schematic_nets_hold_inner_nets():
+    schematic = Path(__file__).parent / "cases" / "extract_core_schematic.spice"
+    nets = extract_core.schematic_nets(schematic.read_text(), "amp")
+    assert nets == {"IN", "OUT", "VDD", "VSS", "Z"}

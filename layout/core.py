@@ -39,6 +39,18 @@ MIM_AREA   = 1.5      # fF/um2
 MIM_EDGE   = 0.04     # fF/um
 SHIELD     = "VSS"
 
+# Supply spines and their Via3 from the kit's technology LEF (SG13G2
+# technology LEF, LAYER Metal4 and LAYER Via3, DCCURRENTDENSITY AVERAGE):
+# 2 mA/um of Metal4 and 0.4 mA a cut. About 156 uA reach one spine at
+# ss_cold, which is 0.20 mA/um on 0.8 um and 0.2 mA a cut on two cuts, so
+# the spines keep a factor of ten and the vias a factor of five.
+SUPPLIES      = ("VDD", "VSS")
+
+NULLING_LENGTH = 32     # R3 and R4, um of rppd
+
+SUPPLY_SPINE  = 0.80
+SUPPLY_CUTS   = 2
+
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
@@ -88,8 +100,8 @@ N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 # More segments cost CPU in every whole-filter run for little change.
 OPAMP_ROWS = [
     [(None, [
-        res("R3", "rppd", "ZP", "G2P", 1, 32),
-        res("R4", "rppd", "ZN", "G2N", 1, 32),
+        res("R3", "rppd", "ZP", "G2P", 1, NULLING_LENGTH),
+        res("R4", "rppd", "ZN", "G2N", 1, NULLING_LENGTH),
         res("R1", "rhigh", "CMS", "D1A", 0.5, 680, 9),
         res("R2", "rhigh", "CMS", "D1B", 0.5, 680, 9),
     ])],
@@ -240,8 +252,16 @@ class Drawing:
         self.square("Via4", x, y, VIA)
         self.square("Metal5", x, y, 0.62)
 
-    def vertical(self, layer, x, y1, y2):
-        self.box(layer, x - WIRE / 2, min(y1, y2) - WIRE / 2, x + WIRE / 2, max(y1, y2) + WIRE / 2)
+    # Via3 cuts side by side along a track, on a wide spine
+    def via3_row(self, x, y, cuts):
+        pitch = VIA + 0.22
+        half = (cuts - 1) * pitch / 2
+        self.box("Metal3", x - half - VIA / 2 - 0.05, y - LINE / 2, x + half + VIA / 2 + 0.05, y + LINE / 2)
+        for cut in range(cuts):
+            self.square("Via3", x - half + cut * pitch, y, VIA)
+
+    def vertical(self, layer, x, y1, y2, width=WIRE):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
     def horizontal(self, layer, y, x1, x2):
         self.box(layer, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
@@ -479,7 +499,10 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             if net in spine_x:
                 left = spine_x[net][0]
                 for x in spine_x[net]:
-                    drawing.via3(x, ty)
+                    if net in SUPPLIES:
+                        drawing.via3_row(x, ty, SUPPLY_CUTS)
+                    else:
+                        drawing.via3(x, ty)
                     spine_pads.setdefault((net, x), []).append(ty)
             extent[way, net] = [left, max(right_x, left + 0.6)]
 
@@ -499,7 +522,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         grounds = spine_x[SHIELD]
         for ty in channel_shields:
             for x in grounds:
-                drawing.via3(x, ty)
+                drawing.via3_row(x, ty, SUPPLY_CUTS)
                 spine_pads.setdefault((SHIELD, x), []).append(ty)
             drawing.horizontal("Metal3", ty, min(ends + grounds), max(ends + grounds))
 
@@ -532,7 +555,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         for x in positions:
             pads = sorted(spine_pads.get((net, x), [0]))
             low, high = pads[0], max(pads[-1], pads[0] + 1)
-            drawing.vertical("Metal4", x, low, high)
+            drawing.vertical("Metal4", x, low, high, SUPPLY_SPINE if net in SUPPLIES else WIRE)
 
             # pads closer than the Metal4 space are joined, or they leave a notch
             for lower, upper in zip(pads, pads[1:]):

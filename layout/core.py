@@ -413,6 +413,10 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
                 order = [""] + clock + order if order[:1] == [""] else [""] + clock + [""] + order
             else:
                 order = order + clock + [""] if order[-1:] == [""] else order + [""] + clock + [""]
+
+        # a ground track in the quiet group stands in for the shield beside it
+        order = [net for index, net in enumerate(order)
+                 if net != "" or SHIELD not in order[max(index - 1, 0):index + 2]]
         placed_tracks, shields = {}, []
         for net in order:
             if net == "":
@@ -443,8 +447,12 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         y += MARGIN
         channel = {}
         up_tracks, up_shields, y = stack(up_nets, y, "up")
-        y += 0.6
-        down_tracks, down_shields, y = stack(down_nets, y, "down")
+
+        # where both stacks meet on a ground track, they share it
+        down_start = y + 0.6
+        if up_shields and up_shields[-1] == y - TRACK and stack(down_nets, y - TRACK, "down")[1][:1] == [y - TRACK]:
+            down_start = y - TRACK
+        down_tracks, down_shields, y = stack(down_nets, down_start, "down")
 
         # A shield closing the lower stack faces the first P track of the
         # upper one across the gap, so its last N track gets one as well.
@@ -513,10 +521,11 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             if other:
                 ends[0] = other[0] = min(ends[0], other[0])
                 ends[1] = other[1] = max(ends[1], other[1])
-        ends = []
+        ends = [end for pair in extent.values() for end in pair]
         for (way, net), (left, right_x) in extent.items():
+            if net == SHIELD:
+                left, right_x = min(ends), max(ends)
             drawing.horizontal("Metal3", channel[way, net], left, right_x)
-            ends += [left, right_x]
 
         # shields span the whole channel and hang from every ground spine
         grounds = spine_x[SHIELD]

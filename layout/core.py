@@ -373,11 +373,11 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     spine_order = spines.split()
 
     # P nets at the foot of each stack and their N twins mirrored at the
-    # head. Clock lines take the tracks nearest the row their pins come
-    # from, between two ground shields, so every P and N pin wire crosses
-    # them alike and no P or N track runs beside them. A third shield beyond
-    # the signals gives the N tracks the same ground neighbour as the P ones.
-    # A bar in the P list puts a ground track between the nets on either side.
+    # head, each half's group closed by ground tracks. Clock lines take the
+    # tracks nearest the row their pins come from, between ground tracks, so
+    # every P and N pin wire crosses them alike and no P or N track runs
+    # beside them. A bar in the P list puts a ground track between the nets
+    # on either side.
     p_order = positive.split()
     positive = [net for net in p_order if net != "|"]
     negative = [net for net in negative.split() if net != "|"]
@@ -454,11 +454,6 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             down_start = y - TRACK
         down_tracks, down_shields, y = stack(down_nets, down_start, "down")
 
-        # A shield closing the lower stack faces the first P track of the
-        # upper one across the gap, so its last N track gets one as well.
-        if up_shields and not down_shields and set(positive + negative) & set(down_nets):
-            down_shields.append(y + 0.6)
-            y += 0.6 + TRACK
         channel.update({("up", net): ty for net, ty in up_tracks.items()})
         channel.update({("down", net): ty for net, ty in down_tracks.items()})
         tracks.append(channel)

@@ -39,11 +39,11 @@ MIM_AREA   = 1.5      # fF/um2
 MIM_EDGE   = 0.04     # fF/um
 SHIELD     = "VSS"
 
-# Supply spines and their Via3 from the kit's technology LEF (SG13G2
-# technology LEF, LAYER Metal4 and LAYER Via3, DCCURRENTDENSITY AVERAGE):
-# 2 mA/um of Metal4 and 0.4 mA a cut. About 156 uA reach one spine at
-# ss_cold, which is 0.20 mA/um on 0.8 um and 0.2 mA a cut on two cuts, so
-# the spines keep a factor of ten and the vias a factor of five.
+# Supply spines and their Via3 from the SG13G2 Process Specification (Rev.
+# 1.2), section 2.15, Maximum Current Densities (11 years at 105 C): 2 mA/um
+# of Metal4 wider than 0.3 um and 0.4 mA a Via3 cut. About 156 uA reach one
+# spine at ss_cold, which is 0.20 mA/um on 0.8 um and 0.08 mA a cut on two
+# cuts, so the spines keep a factor of ten and the vias a factor of five.
 SUPPLIES      = ("VDD", "VSS")
 
 NULLING_LENGTH = 32     # R3 and R4, um of rppd

@@ -45,11 +45,10 @@ SHIELD     = "VSS"
 # spine at ss_cold, which is 0.20 mA/um on 0.8 um and 0.08 mA a cut on two
 # cuts, so the spines keep a factor of ten and the vias a factor of five.
 SUPPLIES      = ("VDD", "VSS")
-
-NULLING_LENGTH = 32     # R3 and R4, um of rppd
-
 SUPPLY_SPINE  = 0.80
 SUPPLY_CUTS   = 2
+
+NULLING_LENGTH = 32     # R3 and R4, um of rppd
 
 # ----------------------------------------------------------------------------
 # Devices

@@ -492,6 +492,12 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             left, right_x = span.get(ty, (rows_x + px, rows_x + px))
             span[ty] = (min(left, rows_x + px), max(right_x, rows_x + px))
 
+    # The port spine of VSS and every VDD spine carry the supply current. The
+    # other ground spines shield the signal spines and stay narrow, because
+    # a wide one would add ground capacitance to its neighbours.
+    def supply(net, x):
+        return net in SUPPLIES and (net != SHIELD or x == spine_x[net][0])
+
     # tracks, extended to their spines, with a via on every spine they pass
     spine_pads = {}
     for channel, channel_shields in zip(tracks, shields):
@@ -501,7 +507,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             if net in spine_x:
                 left = spine_x[net][0]
                 for x in spine_x[net]:
-                    if net in SUPPLIES:
+                    if supply(net, x):
                         drawing.via3_row(x, ty, SUPPLY_CUTS)
                     else:
                         drawing.via3(x, ty)
@@ -525,7 +531,10 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         grounds = spine_x[SHIELD]
         for ty in channel_shields:
             for x in grounds:
-                drawing.via3_row(x, ty, SUPPLY_CUTS)
+                if supply(SHIELD, x):
+                    drawing.via3_row(x, ty, SUPPLY_CUTS)
+                else:
+                    drawing.via3(x, ty)
                 spine_pads.setdefault((SHIELD, x), []).append(ty)
             drawing.horizontal("Metal3", ty, min(ends + grounds), max(ends + grounds))
 
@@ -558,7 +567,7 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         for x in positions:
             pads = sorted(spine_pads.get((net, x), [0]))
             low, high = pads[0], max(pads[-1], pads[0] + 1)
-            drawing.vertical("Metal4", x, low, high, SUPPLY_SPINE if net in SUPPLIES else WIRE)
+            drawing.vertical("Metal4", x, low, high, SUPPLY_SPINE if supply(net, x) else WIRE)
 
             # pads closer than the Metal4 space are joined, or they leave a notch
             for lower, upper in zip(pads, pads[1:]):

@@ -371,12 +371,11 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     port_nets = ports.split()
     spine_order = spines.split()
 
-    # P nets at the foot of each stack and their N twins mirrored at the
-    # head, each half's group closed by ground tracks. Clock lines take the
+    # Each channel stacks the P nets of one group, then their N twins, then
+    # the next group, with ground tracks between groups. Clock lines take the
     # tracks nearest the row their pins come from, between ground tracks, so
     # every P and N pin wire crosses them alike and no P or N track runs
-    # beside them. A bar in the P list puts a ground track between the nets
-    # on either side.
+    # beside them. A bar in the P list starts a new group.
     p_order = positive.split()
     positive = [net for net in p_order if net != "|"]
     negative = [net for net in negative.split() if net != "|"]
@@ -385,33 +384,29 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     clock_nets = set(clocks.split())
 
     def stack(nets, y, way):
-        p_nets, bar = [], False
-        for net in p_order:
-            if net == "|":
-                bar = bool(p_nets)
-            elif net in nets:
-                p_nets += [""] * bar + [net]
-                bar = False
-        n_nets = [twin[net] if net else "" for net in reversed(p_nets) if not net or twin[net] in nets]
-        n_nets += [net for net in negative if net in nets and net not in n_nets]
+        groups, group = [], []
+        for net in p_order + ["|"]:
+            if net != "|" and net in nets:
+                group.append(net)
+            elif net == "|" and group:
+                groups.append(group)
+                group = []
+
+        # each P group is followed by its N twins in the same order, so the
+        # two halves see the same neighbours and nearly the same wire length
+        signal = [""]
+        for group in groups:
+            signal += group + [""] + [twin[net] for net in group if twin[net] in nets] + [""]
+        signal += [net for net in negative if net in nets and net not in signal]
+        if signal == [""]:
+            signal = []
         clock = [net for net in nets if net in clock_nets]
-        quiet = [net for net in nets if net not in clock + p_nets + n_nets]
-        # ground tracks close each half's group on both sides, so the
-        # quiet tracks between them face the P and N tracks alike
-        if p_nets and n_nets and not quiet:
-            order = [""] + p_nets + [None] + n_nets + [""]
-        elif p_nets or n_nets:
-            order = [""] + p_nets + [""] + quiet + [""] + n_nets + [""]
-        if p_nets or n_nets:
-            order = [net for index, net in enumerate(order)
-                     if net != "" or index == 0 or order[index - 1] != ""]
+        quiet = [net for net in nets if net not in clock + signal]
+        if way == "up":
+            order = ([""] + clock + [""] if clock else []) + quiet + signal
         else:
-            order = quiet
-        if clock:
-            if way == "up":
-                order = [""] + clock + order if order[:1] == [""] else [""] + clock + [""] + order
-            else:
-                order = order + clock + [""] if order[-1:] == [""] else order + [""] + clock + [""]
+            order = signal + quiet + ([""] + clock + [""] if clock else [])
+        order = [net for index, net in enumerate(order) if net != "" or index == 0 or order[index - 1] != ""]
 
         # a ground track in the quiet group stands in for the shield beside it
         order = [net for index, net in enumerate(order)

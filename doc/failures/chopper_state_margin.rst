@@ -32,12 +32,17 @@ chopper does the same with GA, INP and INN.
 3. Fix
 ======
 
-A ground track lies between every two nets of one half in each channel, and
-a ground spine between the gate, stage-1 and stage-2 gate spines of each
-half. D1A then sees 1.05 fF to G2P and 0.88 fF to G2N, and the two states
-read 58.49 deg in CH1 and 58.48 deg in CH2 at ff_hot (same runs, extracted
-layout at commit 595a4d4). The ground tracks and the MIM units add ground
-capacitance to G2P, G2N, ZP and ZN, so the margin at ff_hot is 1.5 deg below
-that of the old order, and the common-mode margin fell from 73.0 to 69.4 deg.
-With R3 and R4 at 40 um in place of 32 um (scratch schematic and layout, not
-committed) the same runs read 62.95 deg in CH1 and 62.94 deg in CH2.
+A ground track lies between every two groups of nets in each channel, and a
+ground spine between the gate, stage-1 and stage-2 gate spines of each half.
+Each channel stacks a group of P nets and then their N twins in the same
+order, so the pin wires of the two halves differ in length by one group
+only. D1A then sees 0.66 fF to G2P and 0.48 fF to G2N, GA sees 1.22 fF to
+INP and 1.21 fF to INN, and the two states read 58.75 deg in CH1 and
+58.75 deg in CH2 at ff_hot (same runs, extracted layout at commit cf03384).
+
+The ground tracks and the MIM units add ground capacitance to G2P, G2N, D1A,
+D1B, ZP and ZN (the op-amp's wiring grew from 631 to 885 fF), so the margin
+at ff_hot is 1.2 deg below that of the old order, and the common-mode margin
+fell from 73.0 to 69.6 deg. With R3 and R4 at 40 um in place of 32 um
+(scratch schematic and layout, not committed) the same runs read 63.24 deg
+in both states.

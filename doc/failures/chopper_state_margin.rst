@@ -44,6 +44,5 @@ The ground tracks and the MIM units add ground capacitance to G2P, G2N, D1A,
 D1B, ZP and ZN. The extracted capacitors of the op-amp sum to 885 fF against
 631 fF at commit 6a6c646, so the margin at ff_hot is 1.2 deg below the old
 order's CH1 figure, and the common-mode margin fell from 73.0 to 69.6 deg.
-With R3 and R4 at 40 um in place of 32 um
-(scratch schematic and layout, not committed) the same runs read 63.24 deg
-in both states.
+With R3 and R4 at 40 um in place of 32 um (scratch schematic and layout, not
+committed) the same runs read 63.24 deg in both states.

@@ -34,8 +34,21 @@ MARGIN     = 1.20     # row edge to the first track
 DEVICE_GAP = 1.20
 TAP        = 1.0
 GROUP_GAP  = 4.0
-CAP_GAP    = 4.0
+CAP_GAP    = 2.0
+MIM_AREA   = 1.5      # fF/um2
+MIM_EDGE   = 0.04     # fF/um
 SHIELD     = "VSS"
+
+# Supply spines and their Via3 from the SG13G2 Process Specification (Rev.
+# 1.2), section 2.15, Maximum Current Densities (11 years at 105 C): 2 mA/um
+# of Metal4 wider than 0.3 um and 0.4 mA a Via3 cut. About 156 uA reach one
+# spine at ss_cold, which is 0.20 mA/um on 0.8 um and 0.08 mA a cut on two
+# cuts, so the spines keep a factor of ten and the vias a factor of five.
+SUPPLIES      = ("VDD", "VSS")
+SUPPLY_SPINE  = 0.80
+SUPPLY_CUTS   = 2
+
+NULLING_LENGTH = 32     # R3 and R4, um of rppd
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -56,6 +69,22 @@ def cap(name, top, bottom, w, l):
     return dict(name=name, kind="cmim", top=top, bottom=bottom, w=w, l=l)
 
 
+# The units of a capacitor are squares whose plate and edge terms add up to
+# those of the schematic's single plate, so the value stays while the drawn
+# area falls a little short of the schematic's.
+def unit_side(w, l, units):
+    target = (MIM_AREA * w * l + 2 * MIM_EDGE * (w + l)) / units
+    side = (-4 * MIM_EDGE + (16 * MIM_EDGE ** 2 + 4 * MIM_AREA * target) ** 0.5) / (2 * MIM_AREA)
+    return round(side / 0.005) * 0.005
+
+
+# One column of units, bottom to top, with a dummy on VSS at each end
+def cap_column(order, plates, side):
+    column = [cap("dummy", "VSS", "VSS", side, side)]
+    column += [cap(name, *plates[name], side, side) for name in order.split()]
+    return column + [cap("dummy", "VSS", "VSS", side, side)]
+
+
 def interleave(first, second, units):
     return [first, second] * units
 
@@ -70,14 +99,16 @@ N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 # More segments cost CPU in every whole-filter run for little change.
 OPAMP_ROWS = [
     [(None, [
-        res("R3", "rppd", "ZP", "G2P", 1, 32),
-        res("R4", "rppd", "ZN", "G2N", 1, 32),
+        res("R3", "rppd", "ZP", "G2P", 1, NULLING_LENGTH),
+        res("R4", "rppd", "ZN", "G2N", 1, NULLING_LENGTH),
         res("R1", "rhigh", "CMS", "D1A", 0.5, 680, 9),
         res("R2", "rhigh", "CMS", "D1B", 0.5, 680, 9),
     ])],
     [(None, [
+        mos("M26", N, "G2P", "HOLD", "CMS", 1, 0.45),
         mos("M22", N, "G2P", "PDH", "VSS", 1, 0.45),
         mos("M23", N, "G2N", "PDH", "VSS", 1, 0.45),
+        mos("M27", N, "G2N", "HOLD", "CMS", 1, 0.45),
         mos("M5", N, "D1A", "CMS", "VSS", 4, 2),
         mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
         mos("M6", N, "D1B", "CMS", "VSS", 4, 2),
@@ -119,23 +150,23 @@ OPAMP_ROWS = [
     ])],
 ]
 
-OPAMP_CAPS = [
-    cap("C1", "ZP", "OUTP", 30, 30),
-    cap("C2", "ZN", "OUTN", 30, 30),
-]
+# C1 and C2 (30 x 30 um each) as four units apiece in common-centroid order
+OPAMP_CAPS = cap_column("C1 C2 C2 C1 C2 C1 C1 C2", {"C1": ("ZP", "OUTP"), "C2": ("ZN", "OUTN")},
+                        unit_side(30, 30, 4))
 
-OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB VDD VSS"
+OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS"
 
-# Spines left to right. The two halves of the differential path sit on
-# opposite sides, so no P net runs beside its N twin. The clock lines that
-# reach devices take the first spines, so each clock track crosses the P and
-# N spines alike. X stands beside OUTP to cover it from the clock tracks as
-# GB covers OUTN.
-OPAMP_SPINES = """PDH CH1 CH2 PDHB X OUTP ZP INP CH1B IBP VDD CMS VSS CMC VCMB CH2B INN
-                  ZN OUTN GB D1B G2N TAIL G2P D1A GA"""
-OPAMP_POSITIVE = "OUTP ZP INP GA D1A G2P"
+# Spines left to right. Each net of one half has the mirror neighbours of its
+# twin, and ground spines bracket the gates and stage-1 outputs of each half.
+# The plate nets stand left of the clock spines, nearest the MIM column, and
+# the clock lines come before every signal, so each clock track crosses the
+# spines of both halves alike. CH1B and CH2B reach no device here.
+OPAMP_SPINES = """VSS OUTP ZP VSS ZN OUTN VSS HOLD PDH CH1 CH2 PDHB CH1B CH2B
+                  VSS GA VSS D1A VSS G2P VSS INP VDD IBP CMS X TAIL CMC VCMB VDD INN
+                  VSS G2N VSS D1B VSS GB VSS"""
+OPAMP_POSITIVE = "OUTP ZP | INP | GA | D1A | G2P"
 OPAMP_NEGATIVE = "OUTN ZN INN GB D1B G2N"
-OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB"
+OPAMP_CLOCKS   = "CH1 CH1B CH2 CH2B PDH PDHB HOLD"
 
 CMFB_ROWS = [
     [(None, [
@@ -157,12 +188,11 @@ CMFB_ROWS = [
     ])],
 ]
 
-CMFB_CAPS = [
-    cap("C3", "RBP", "RAP", 13, 13),
-    cap("C1", "CMC", "OUTP", 13, 13),
-    cap("C2", "CMC", "OUTN", 13, 13),
-    cap("C4", "RBN", "RAN", 13, 13),
-]
+# C1 to C4 (13 x 13 um each) as two units apiece, mirrored about the middle
+CMFB_CAPS = cap_column("C3 C1 C2 C4 C4 C2 C1 C3",
+                       {"C1": ("CMC", "OUTP"), "C2": ("CMC", "OUTN"), "C3": ("RBP", "RAP"),
+                        "C4": ("RBN", "RAN")},
+                       unit_side(13, 13, 2))
 
 CMFB_PORTS = "OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B RST RSTB PDH PDHB VDD VSS"
 
@@ -221,8 +251,16 @@ class Drawing:
         self.square("Via4", x, y, VIA)
         self.square("Metal5", x, y, 0.62)
 
-    def vertical(self, layer, x, y1, y2):
-        self.box(layer, x - WIRE / 2, min(y1, y2) - WIRE / 2, x + WIRE / 2, max(y1, y2) + WIRE / 2)
+    # Via3 cuts side by side along a track, on a wide spine
+    def via3_row(self, x, y, cuts):
+        pitch = VIA + 0.22
+        half = (cuts - 1) * pitch / 2
+        self.box("Metal3", x - half - VIA / 2 - 0.05, y - LINE / 2, x + half + VIA / 2 + 0.05, y + LINE / 2)
+        for cut in range(cuts):
+            self.square("Via3", x - half + cut * pitch, y, VIA)
+
+    def vertical(self, layer, x, y1, y2, width=WIRE):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
     def horizontal(self, layer, y, x1, x2):
         self.box(layer, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
@@ -333,31 +371,46 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     port_nets = ports.split()
     spine_order = spines.split()
 
-    # P nets at the foot of each stack and their N twins mirrored at the
-    # head. Clock lines take the tracks nearest the row their pins come
-    # from, between two ground shields, so every P and N pin wire crosses
-    # them alike and no P or N track runs beside them. A third shield beyond
-    # the signals gives the N tracks the same ground neighbour as the P ones.
-    positive, negative = positive.split(), negative.split()
+    # Each channel stacks the P nets of one group, then their N twins, then
+    # the next group, with ground tracks between groups. Clock lines take the
+    # tracks nearest the row their pins come from, between ground tracks, so
+    # every P and N pin wire crosses them alike and no P or N track runs
+    # beside them. A bar in the P list starts a new group.
+    p_order = positive.split()
+    positive = [net for net in p_order if net != "|"]
+    negative = [net for net in negative.split() if net != "|"]
     twin = dict(zip(positive, negative))
+    twin.update(zip(negative, positive))
     clock_nets = set(clocks.split())
 
     def stack(nets, y, way):
-        p_nets = [net for net in positive if net in nets]
-        n_nets = [twin[net] for net in reversed(p_nets) if twin[net] in nets]
-        n_nets += [net for net in negative if net in nets and net not in n_nets]
+        groups, group = [], []
+        for net in p_order + ["|"]:
+            if net != "|" and net in nets:
+                group.append(net)
+            elif net == "|" and group:
+                groups.append(group)
+                group = []
+
+        # each P group is followed by its N twins in the same order, so the
+        # two halves see the same neighbours and nearly the same wire length
+        signal = [""]
+        for group in groups:
+            signal += group + [""] + [twin[net] for net in group if twin[net] in nets] + [""]
+        signal += [net for net in negative if net in nets and net not in signal]
+        if signal == [""]:
+            signal = []
         clock = [net for net in nets if net in clock_nets]
-        quiet = [net for net in nets if net not in clock + p_nets + n_nets]
-        if p_nets and n_nets and not quiet:
-            order = p_nets + [None] + n_nets
+        quiet = [net for net in nets if net not in clock + signal]
+        if way == "up":
+            order = ([""] + clock + [""] if clock else []) + quiet + signal
         else:
-            order = p_nets + quiet + n_nets
-        if clock:
-            closing = [""] if p_nets or n_nets else []
-            if way == "up":
-                order = [""] + clock + [""] + order + closing
-            else:
-                order = closing + order + [""] + clock + [""]
+            order = signal + quiet + ([""] + clock + [""] if clock else [])
+        order = [net for index, net in enumerate(order) if net != "" or index == 0 or order[index - 1] != ""]
+
+        # a ground track in the quiet group stands in for the shield beside it
+        order = [net for index, net in enumerate(order)
+                 if net != "" or SHIELD not in order[max(index - 1, 0):index + 2]]
         placed_tracks, shields = {}, []
         for net in order:
             if net == "":
@@ -388,14 +441,13 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         y += MARGIN
         channel = {}
         up_tracks, up_shields, y = stack(up_nets, y, "up")
-        y += 0.6
-        down_tracks, down_shields, y = stack(down_nets, y, "down")
 
-        # A shield closing the lower stack faces the first P track of the
-        # upper one across the gap, so its last N track gets one as well.
-        if up_shields and not down_shields and set(positive + negative) & set(down_nets):
-            down_shields.append(y + 0.6)
-            y += 0.6 + TRACK
+        # where both stacks meet on a ground track, they share it
+        down_start = y + 0.6
+        if up_shields and up_shields[-1] == y - TRACK and stack(down_nets, y - TRACK, "down")[1][:1] == [y - TRACK]:
+            down_start = y - TRACK
+        down_tracks, down_shields, y = stack(down_nets, down_start, "down")
+
         channel.update({("up", net): ty for net, ty in up_tracks.items()})
         channel.update({("down", net): ty for net, ty in down_tracks.items()})
         tracks.append(channel)
@@ -417,7 +469,9 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
     if missing:
         sys.exit(f"{name}: no spine position for {' '.join(sorted(missing))}")
     spine_order = [net for net in spine_order if net in spine_nets]
-    spine_x = {net: index * SPINE for index, net in enumerate(spine_order)}
+    spine_x = {}
+    for index, net in enumerate(spine_order):
+        spine_x.setdefault(net, []).append(index * SPINE)
     rows_x = len(spine_order) * SPINE + 3.0
 
     # rows and their pin wires
@@ -433,26 +487,51 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
             left, right_x = span.get(ty, (rows_x + px, rows_x + px))
             span[ty] = (min(left, rows_x + px), max(right_x, rows_x + px))
 
-    # tracks, extended to their spines
+    # The port spine of VSS and every VDD spine carry the supply current. The
+    # other ground spines shield the signal spines and stay narrow, because
+    # a wide one would add ground capacitance to its neighbours.
+    def supply(net, x):
+        return net in SUPPLIES and (net != SHIELD or x == spine_x[net][0])
+
+    # tracks, extended to their spines, with a via on every spine they pass
     spine_pads = {}
     for channel, channel_shields in zip(tracks, shields):
-        ends = []
+        extent = {}
         for (way, net), ty in channel.items():
             left, right_x = span[ty]
             if net in spine_x:
-                left = spine_x[net]
-                drawing.via3(left, ty)
-                spine_pads.setdefault(net, []).append(ty)
-            right_x = max(right_x, left + 0.6)
-            drawing.horizontal("Metal3", ty, left, right_x)
-            ends += [left, right_x]
+                left = spine_x[net][0]
+                for x in spine_x[net]:
+                    if supply(net, x):
+                        drawing.via3_row(x, ty, SUPPLY_CUTS)
+                    else:
+                        drawing.via3(x, ty)
+                    spine_pads.setdefault((net, x), []).append(ty)
+            extent[way, net] = [left, max(right_x, left + 0.6)]
 
-        # shields span the whole channel and hang from the ground spine
+        # twin tracks share one extent, so each sees the same length of its
+        # neighbours and crosses the same spines
+        for (way, net), ends in extent.items():
+            other = extent.get((way, twin.get(net)))
+            if other:
+                ends[0] = other[0] = min(ends[0], other[0])
+                ends[1] = other[1] = max(ends[1], other[1])
+        ends = [end for pair in extent.values() for end in pair]
+        for (way, net), (left, right_x) in extent.items():
+            if net == SHIELD:
+                left, right_x = min(ends), max(ends)
+            drawing.horizontal("Metal3", channel[way, net], left, right_x)
+
+        # shields span the whole channel and hang from every ground spine
+        grounds = spine_x[SHIELD]
         for ty in channel_shields:
-            ground = spine_x[SHIELD]
-            drawing.via3(ground, ty)
-            drawing.horizontal("Metal3", ty, min(ends + [ground]), max(ends + [ground]))
-            spine_pads.setdefault(SHIELD, []).append(ty)
+            for x in grounds:
+                if supply(SHIELD, x):
+                    drawing.via3_row(x, ty, SUPPLY_CUTS)
+                else:
+                    drawing.via3(x, ty)
+                spine_pads.setdefault((SHIELD, x), []).append(ty)
+            drawing.horizontal("Metal3", ty, min(ends + grounds), max(ends + grounds))
 
     # MIM units in a column left of the spines
     cap_y = 0
@@ -463,36 +542,41 @@ def build(layout, name, rows, caps, ports, spines, positive, negative, clocks):
         drawing.pcell("cmim", x, cap_y, w=f"{w}u", l=f"{l}u")
 
         # bottom plate on Metal5 along the lower edge
-        bottom_x = spine_x[entry["bottom"]]
+        bottom_x = spine_x[entry["bottom"]][0]
         by = cap_y + 0.3
         drawing.box("Metal5", x + w, by - 0.3, bottom_x + 0.31, by + 0.3)
         drawing.via4(bottom_x, by)
-        spine_pads.setdefault(entry["bottom"], []).append(by)
+        spine_pads.setdefault((entry["bottom"], bottom_x), []).append(by)
 
         # top plate on TopMetal1 along the upper edge, down to Metal5
-        top_x = spine_x[entry["top"]]
+        top_x = spine_x[entry["top"]][0]
         ty = cap_y + l - 0.2 - 0.82
         drawing.box("TopMetal1", x + w - 2, ty - 0.82, top_x + 0.82, ty + 0.82)
         drawing.square("TopVia1", top_x, ty, 0.42)
         drawing.via4(top_x, ty)
-        spine_pads.setdefault(entry["top"], []).append(ty)
+        spine_pads.setdefault((entry["top"], top_x), []).append(ty)
         cap_y += l + CAP_GAP
 
-    # spines and port labels
-    for net, x in spine_x.items():
-        pads = sorted(spine_pads.get(net, [0]))
-        low, high = pads[0], max(pads[-1], pads[0] + 1)
-        drawing.vertical("Metal4", x, low, high)
+    # spines and port labels, the label on the first spine of a net
+    for net, positions in spine_x.items():
+        for x in positions:
+            pads = sorted(spine_pads.get((net, x), [0]))
+            low, high = pads[0], max(pads[-1], pads[0] + 1)
+            drawing.vertical("Metal4", x, low, high, SUPPLY_SPINE if supply(net, x) else WIRE)
 
-        # pads closer than the Metal4 space are joined, or they leave a notch
-        for lower, upper in zip(pads, pads[1:]):
-            if upper - lower < LINE + 0.21:
-                drawing.box("Metal4", x - LINE / 2, lower, x + LINE / 2, upper)
-        if net in port_nets:
-            pin = drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
-            label = pya.DText(net, pya.DTrans(pin.center().x, pin.center().y))
+            # pads closer than the Metal4 space are joined, or they leave a notch
+            for lower, upper in zip(pads, pads[1:]):
+                if upper - lower < LINE + 0.21:
+                    drawing.box("Metal4", x - LINE / 2, lower, x + LINE / 2, upper)
+            if x != positions[0]:
+                continue
+            label = pya.DText(net, pya.DTrans(x, high - 0.15))
             cell.shapes(drawing.layer["Metal4.text"]).insert(label)
-            cell.shapes(drawing.layer["Metal4.pin"]).insert(label)
+
+            # inner nets are named on the text layer alone, for the extraction
+            if net in port_nets:
+                drawing.box("Metal4.pin", x - WIRE / 2, high - 0.5, x + WIRE / 2, high + WIRE / 2)
+                cell.shapes(drawing.layer["Metal4.pin"]).insert(label)
     return cell
 
 

@@ -46,11 +46,12 @@ set_max_delay 20.0 -from [get_ports pd]
 # Outputs
 # ----------------------------------------------------------------------------
 
-# pda, rst and ready steer the bias, the reset switches and the READY pin.
+# pda, hold, rst and ready steer the bias, the driver hold, the reset switches
+# and the READY pin.
 # Each must settle within 100 ns of its CLK edge, well ahead of the next
 # phase edge half a period later.
-set_output_delay [expr {$clk_period - 100.0}] -max -clock clk [get_ports {pda rst ready}]
-set_output_delay 0.0 -min -clock clk [get_ports {pda rst ready}]
+set_output_delay [expr {$clk_period - 100.0}] -max -clock clk [get_ports {pda hold rst ready}]
+set_output_delay 0.0 -min -clock clk [get_ports {pda hold rst ready}]
 
 # chop changes on the CLK fall and is taken over at the fall of P2, which
 # follows the next CLK rise through the level shifters and the non-overlap

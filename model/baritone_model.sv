@@ -41,7 +41,7 @@ module baritone_model #(
     localparam real CENTER   = 0.5 * (VOUT_HIGH + VOUT_LOW);
     localparam real HALF     = 0.5 * (VOUT_HIGH - VOUT_LOW);
 
-    logic chop, clk_gated, rst, pda;
+    logic chop, clk_gated, rst, pda, hold;
     logic chop_applied = 1'b0;
     int   steps        = 0;
 
@@ -60,7 +60,7 @@ module baritone_model #(
 
     baritone_ctrl #(.READY_EDGES(READY_EDGES)) ctrl (
         .clk(clk), .pd(pd), .chop(chop), .clk_gated(clk_gated),
-        .rst(rst), .pda(pda), .ready(ready)
+        .rst(rst), .pda(pda), .hold(hold), .ready(ready)
     );
 
     // ------------------------------------------------------------------------

@@ -21,6 +21,7 @@ module power_monitor #(
     input  logic     pd,
     input  logic     ready,
     input  logic     chop,
+    input  logic     hold,
     input  wire real outp,
     input  wire real outn,
     input  wire real vcm,
@@ -42,12 +43,13 @@ module power_monitor #(
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL %s %0t ns: %s (pd=%b edges=%0d ready=%b chop=%b outp=%.6f outn=%.6f)",
-                 LABEL, $realtime, what, pd, edges, ready, chop, outp, outn);
+        $display("FAIL %s %0t ns: %s (pd=%b edges=%0d ready=%b chop=%b hold=%b outp=%.6f outn=%.6f)",
+                 LABEL, $realtime, what, pd, edges, ready, chop, hold, outp, outn);
     endtask
 
     task automatic check_pd();
         if (ready !== 1'b0) fail("READY not low in PD");
+        if (hold !== 1'b1) fail("hold not high in PD");
         if (chop !== 1'b0 && chop !== 1'b1) fail("chop unknown in PD");
         else if (chop !== chop_pd) fail("chop moved in PD");
         if (outp - vcm > 1.0e-9 || vcm - outp > 1.0e-9) fail("OUTP not at VCM in PD");
@@ -118,6 +120,8 @@ module power_monitor #(
         end else if (awake) begin
             edges++;
             #(SETTLE);
+            if (hold !== (edges < 3))
+                fail("hold not high up to the third edge and low after it");
             if (ready !== 1'b0 && ready !== 1'b1)
                 fail("READY unknown");
             else if (edges < READY_EDGES && ready !== 1'b0)
@@ -186,12 +190,12 @@ module tb_model_power;
     );
 
     power_monitor #(.LABEL("first"), .READY_EDGES(READY_EDGES)) monitor_first (
-        .clk(clk), .pd(pd_first), .ready(ready_first), .chop(first.chop),
+        .clk(clk), .pd(pd_first), .ready(ready_first), .chop(first.chop), .hold(first.hold),
         .outp(outp_first), .outn(outn_first), .vcm(vcm), .failures(failures_first)
     );
 
     power_monitor #(.LABEL("second"), .READY_EDGES(READY_EDGES)) monitor_second (
-        .clk(clk), .pd(pd_second), .ready(ready_second), .chop(second.chop),
+        .clk(clk), .pd(pd_second), .ready(ready_second), .chop(second.chop), .hold(second.hold),
         .outp(outp_second), .outn(outn_second), .vcm(vcm), .failures(failures_second)
     );
 

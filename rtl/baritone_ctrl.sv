@@ -12,10 +12,12 @@ module baritone_ctrl #(
     output logic clk_gated,
     output logic rst,
     output logic pda,
+    output logic hold,
     output logic ready
 );
 
     localparam int RELEASE_EDGES = 2;
+    localparam int HOLD_EDGES    = 3;
     localparam int RESET_EDGES   = 4;
     localparam int COUNT_TOP     = READY_EDGES - RELEASE_EDGES;
     localparam int COUNT_WIDTH   = $clog2(COUNT_TOP + 1);
@@ -44,16 +46,20 @@ module baritone_ctrl #(
 
     // Edge counter after pda release
     // count holds the CLK rising edges since PD fell, less RELEASE_EDGES.
+    // hold ties the op-amp driver gates to their stage-1 common mode from
+    // pda until the first gated edge, one period ahead of the rst release.
     assign count_next = (count == COUNT_TOP[COUNT_WIDTH-1:0]) ? count : count + 1'b1;
 
     always_ff @(posedge clk_gated or posedge pda)
         if (pda) begin
             count <= '0;
             rst   <= 1'b1;
+            hold  <= 1'b1;
             ready <= 1'b0;
         end else begin
             count <= count_next;
             rst   <= (count_next + RELEASE_EDGES) < RESET_EDGES;
+            hold  <= (count_next + RELEASE_EDGES) < HOLD_EDGES;
             ready <= (count_next + RELEASE_EDGES) >= READY_EDGES;
         end
 

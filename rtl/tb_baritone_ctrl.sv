@@ -11,7 +11,7 @@ module tb_baritone_ctrl;
 
     logic clk = 1'b0;
     logic pd  = 1'b0;
-    logic chop, clk_gated, rst, pda, ready;
+    logic chop, clk_gated, rst, pda, hold, ready;
 
     int   failures = 0;
     int   checks   = 0;
@@ -23,15 +23,15 @@ module tb_baritone_ctrl;
 
     baritone_ctrl #(.READY_EDGES(READY_EDGES)) dut (
         .clk(clk), .pd(pd), .chop(chop), .clk_gated(clk_gated),
-        .rst(rst), .pda(pda), .ready(ready)
+        .rst(rst), .pda(pda), .hold(hold), .ready(ready)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL %0t ns: %s (pd=%b edges=%0d pda=%b rst=%b ready=%b chop=%b clk_gated=%b)",
-                 $realtime, what, pd, edges, pda, rst, ready, chop, clk_gated);
+        $display("FAIL %0t ns: %s (pd=%b edges=%0d pda=%b hold=%b rst=%b ready=%b chop=%b clk_gated=%b)",
+                 $realtime, what, pd, edges, pda, hold, rst, ready, chop, clk_gated);
     endtask
 
     task automatic expect_bit(input string name, input logic actual, input logic expected);
@@ -81,18 +81,20 @@ module tb_baritone_ctrl;
     end
 
     task automatic check_levels();
-        logic [4:0] outputs;
-        outputs = {chop, clk_gated, rst, pda, ready};
+        logic [5:0] outputs;
+        outputs = {chop, clk_gated, rst, pda, hold, ready};
         checks++;
         if ($isunknown(outputs)) fail("unknown output");
         if (pd) begin
             expect_bit("pda in PD",       pda,       1'b1);
+            expect_bit("hold in PD",      hold,      1'b1);
             expect_bit("rst in PD",       rst,       1'b1);
             expect_bit("ready in PD",     ready,     1'b0);
             expect_bit("chop in PD",      chop,      1'b0);
             expect_bit("clk_gated in PD", clk_gated, 1'b0);
         end else begin
             expect_bit("pda",   pda,   edges < 2);
+            expect_bit("hold",  hold,  edges < 3);
             expect_bit("rst",   rst,   edges < 4);
             expect_bit("ready", ready, edges >= READY_EDGES);
             expect_bit("chop",  chop,  falls[0]);
@@ -115,6 +117,19 @@ module tb_baritone_ctrl;
     always @(chop) begin
         if (armed && pd && chop !== 1'b0) fail("chop moves in PD");
         if (armed && !pd && edges < 3)    fail("chop moves before the gated clock starts");
+    end
+
+    // hold rises only with PD and falls only on the third CLK rising edge.
+    always @(hold) begin
+        if (armed && $realtime > 0.0) begin
+            checks++;
+            if (hold === 1'b1 && $realtime != last_pd_rise)
+                fail("hold rises away from PD rising");
+            if (hold === 1'b0 && (pd || edges != 3 || $realtime != last_clk_edge || clk !== 1'b1))
+                fail("hold falls away from the third CLK rising edge");
+            if (hold !== 1'b0 && hold !== 1'b1)
+                fail("hold unknown");
+        end
     end
 
     always @(ready) begin

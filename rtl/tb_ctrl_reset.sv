@@ -11,27 +11,30 @@ module tb_ctrl_reset;
 
     logic clk = 1'b0;
     logic pd  = 1'b0;
-    logic chop, clk_gated, rst, pda, ready;
-    logic [4:0] outputs;
+    logic chop, clk_gated, rst, pda, hold, ready;
+    logic [5:0] outputs;
 
     int failures = 0;
     int checks   = 0;
     int pulses   = 0;
+    int releases = 0;
     bit armed    = 1'b0;
+    realtime pda_fall  = 0.0;
+    realtime hold_fall = 0.0;
 
     baritone_ctrl #(.READY_EDGES(READY_EDGES)) dut (
         .clk(clk), .pd(pd), .chop(chop), .clk_gated(clk_gated),
-        .rst(rst), .pda(pda), .ready(ready)
+        .rst(rst), .pda(pda), .hold(hold), .ready(ready)
     );
 
-    assign outputs = {chop, clk_gated, rst, pda, ready};
+    assign outputs = {chop, clk_gated, rst, pda, hold, ready};
 
     always #(PERIOD / 2.0) clk = ~clk;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL %0t ns: %s (pd=%b clk=%b chop=%b clk_gated=%b rst=%b pda=%b ready=%b)",
-                 $realtime, what, pd, clk, chop, clk_gated, rst, pda, ready);
+        $display("FAIL %0t ns: %s (pd=%b clk=%b chop=%b clk_gated=%b rst=%b pda=%b hold=%b ready=%b)",
+                 $realtime, what, pd, clk, chop, clk_gated, rst, pda, hold, ready);
     endtask
 
     task automatic check_known(input string when);
@@ -61,8 +64,37 @@ module tb_ctrl_reset;
     always @(posedge pd) begin
         #(SETTLE);
         checks++;
-        if (outputs !== 5'b00110)
-            fail("PD does not set chop, clk_gated, rst, pda and ready to 0 0 1 1 0");
+        if (outputs !== 6'b001110)
+            fail("PD does not set chop, clk_gated, rst, pda, hold and ready to 0 0 1 1 1 0");
+    end
+
+    // Release order
+    // hold must fall exactly one CLK period after pda and one before rst,
+    // and never be low while pda is high.
+    always @(negedge pda) if (armed) pda_fall = $realtime;
+
+    always @(negedge hold) begin
+        if (armed) begin
+            hold_fall = $realtime;
+            checks++;
+            if (pda !== 1'b0 || hold_fall - pda_fall != PERIOD)
+                fail("hold does not fall one period after pda");
+        end
+    end
+
+    always @(negedge rst) begin
+        if (armed) begin
+            releases++;
+            checks++;
+            if (hold !== 1'b0 || $realtime - hold_fall != PERIOD)
+                fail("rst does not fall one period after hold");
+        end
+    end
+
+    always @(pda or hold) begin
+        #(SETTLE);
+        checks++;
+        if (armed && pda === 1'b1 && hold !== 1'b1) fail("hold low while pda is high");
     end
 
     // Stimulus
@@ -92,7 +124,7 @@ module tb_ctrl_reset;
 
     task automatic expect_ready(input string after);
         checks++;
-        if (ready !== 1'b1 || rst !== 1'b0 || pda !== 1'b0)
+        if (ready !== 1'b1 || rst !== 1'b0 || hold !== 1'b0 || pda !== 1'b0)
             fail({"no wake-up after ", after});
     endtask
 
@@ -172,6 +204,8 @@ module tb_ctrl_reset;
         expect_ready("a pulse during wake-up");
 
         if (checks < 1000) fail($sformatf("only %0d checks made", checks));
+        if (releases != pulses + 1)
+            fail($sformatf("%0d rst releases for %0d PD releases", releases, pulses + 1));
         $display("pulses = %0d", pulses);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

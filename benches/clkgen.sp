@@ -18,9 +18,9 @@ vddd  vddd 0 {vddd}
 vclk  clk  0 pulse(0 {vddd} 1.953125u 2n 2n 1.951125u 3.90625u)
 vpd   pd   0 pwl(0 {vddd} 5u {vddd} 5.002u 0)
 
-xctrl clk pd clkl chopl rstl pdal ready vddd 0 ctrl
-xclkgen clkl chopl rstl pdal p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ ch1 ch1b ch2 ch2b rst rstb pdh pdhb vddd vdd 0 clkgen
+xctrl clk pd clkl chopl rstl pdal holdl ready vddd 0 ctrl
+xclkgen clkl chopl rstl pdal holdl p1 p1b p1e p1eb p2 p2b p2e p2eb
++ ch1 ch1b ch2 ch2b rst rstb pdh pdhb hold vddd vdd 0 clkgen
 
 * ----------------------------------------------------------------------------
 * Line loads
@@ -44,6 +44,7 @@ xload_rst  rst 0  cap_cmim w=18u l=18u m=1
 xload_rstb rstb 0 cap_cmim w=18u l=18u m=1
 xload_pdh  pdh 0  cap_cmim w=14u l=14u m=1
 xload_pdhb pdhb 0 cap_cmim w=14u l=14u m=1
+xload_hold hold 0 cap_cmim w=8u  l=8u  m=1
 
 * ----------------------------------------------------------------------------
 * Run

@@ -27,6 +27,7 @@ vrst  rst  0 0
 vrstb rstb 0 {vdd}
 vpdh  pdh  0 0
 vpdhb pdhb 0 {vdd}
+vhold hold 0 0
 
 vcm3   vcmx3 0 1.5
 rcm3   vcmx3 vcm3 1k
@@ -38,7 +39,7 @@ ibp3   ibp3  0 10u
 * vser sits in series with the op-amp's non-inverting input. It is the AC
 * and noise input, so every gain below is taken at the op-amp's own pins.
 vser   sjn3 ampinp dc 0 ac 1
-xamp3  ampinp sjp3 outp3 outn3 cmc3 vcmb3 ch1 ch1b ch2 ch2b ibp3 pdh pdhb vdd vss opamp
+xamp3  ampinp sjp3 outp3 outn3 cmc3 vcmb3 ch1 ch1b ch2 ch2b ibp3 pdh pdhb hold vdd vss opamp
 xbody3 sjp3 sjn3 top3p top3n outp3 outn3 cmc3 vcmb3 vcm3 vss vdd vss vdd vdd vss
 + rst rstb pdh pdhb vdd vss integrator_body cw={ci3_w} cl={ci3_l}
 

@@ -5,9 +5,9 @@
 * The second deck of the supply bench (scripts/supply_bench.py adds it to
 * benches/supply.sp). ctrl as Yosys maps it to the kit's standard cells runs
 * from the same CLK and PD as the macro, and drives what ctrl drives in the
-* macro: the four level shifters of clkgen, here on the bench's VDD, whose VDD
+* macro: the five level shifters of clkgen, here on the bench's VDD, whose VDD
 * current is not counted (the macro's own shifters are), and the READY pin
-* load. Only its VDDD current is taken. Its output buffers are the five kit
+* load. Only its VDDD current is taken. Its output buffers are the six kit
 * buffers that the macro deck already counts, so they are counted twice,
 * which can only raise the figures.
 
@@ -20,11 +20,12 @@ Vsupply    vdd        0         {vdd}
 Vground    vss        0         0
 Vi_vddd    vddd_src   vddd      0
 
-Xctrl      clk pd clkl chopl rstl pdal ready vddd vss ctrl_cells
+Xctrl      clk pd clkl chopl rstl pdal holdl ready vddd vss ctrl_cells
 Xload_clk  clkl  shift_clk  shift_clkb  vddd vdd vss lshift
 Xload_chop chopl shift_chop shift_chopb vddd vdd vss lshift
 Xload_rst  rstl  shift_rst  shift_rstb  vddd vdd vss lshift
 Xload_pd   pdal  shift_pd   shift_pdb   vddd vdd vss lshift
+Xload_hold holdl shift_hold shift_holdb vddd vdd vss lshift
 Cready     ready      0         10f
 
 .save i(vi_vddd)

@@ -2,19 +2,20 @@
 * clkgen  level shifters, filter and chopper phases, drivers
 * ----------------------------------------------------------------------------
 
-.subckt clkgen CLKL CHOPL RSTL PDAL P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB VDDD VDD VSS
+.subckt clkgen CLKL CHOPL RSTL PDAL HOLDL P1 P1B P1E P1EB P2 P2B P2E P2EB
++ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD VDDD VDD VSS
 
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
 
-* RST and PDH are driven by the shifters' own output stages, which are
+* RST, PDH and HOLD are driven by the shifters' own output stages, which are
 * sized for 0.5 pF.
 xshift_clk  CLKL  clk  clkb  VDDD VDD VSS lshift
 xshift_chop CHOPL chop chopb VDDD VDD VSS lshift
 xshift_rst  RSTL  RST  RSTB  VDDD VDD VSS lshift
 xshift_pd   PDAL  PDH  PDHB  VDDD VDD VSS lshift
+xshift_hold HOLDL HOLD holdb VDDD VDD VSS lshift
 
 * ----------------------------------------------------------------------------
 * Filter phases

@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * SJP drives the op-amp's inverting input, so charge into SJP pulls OUTP down.
 .subckt integrator SJP SJN TOPP TOPN OUTP OUTN VCM SE TE P1 P1B P2 P2B
-+ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP VDD VSS cw=36.5u cl=36.5u
-xamp  SJN SJP OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB VDD VSS opamp
++ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD IBP VDD VSS cw=36.5u cl=36.5u
+xamp  SJN SJP OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS opamp
 xbody SJP SJN TOPP TOPN OUTP OUTN CMC VCMB VCM SE TE P1 P1B P2 P2B RST RSTB
 + PDH PDHB VDD VSS integrator_body cw={cw} cl={cl}
 .ends integrator

@@ -7,7 +7,7 @@
 .include spice/integrator.spice
 
 .subckt ladder INP INN OUTP OUTN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
-+ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP1 IBP2 IBP3 VDD VSS
++ CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD IBP1 IBP2 IBP3 VDD VSS
 
 * ----------------------------------------------------------------------------
 * Integrators
@@ -15,11 +15,11 @@
 * int1 and int3 sample on P1 and take their charge on P2, int2 the reverse.
 
 Xint1   SJ1P SJ1N TOP1P TOP1N O1P O1N VCM P1E P2E P1 P1B P2 P2B
-+       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP1 VDD VSS integrator cw={ci1_w} cl={ci1_l}
++       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD IBP1 VDD VSS integrator cw={ci1_w} cl={ci1_l}
 Xint2   SJ2P SJ2N TOP2P TOP2N O2P O2N VCM P2E P1E P1 P1B P2 P2B
-+       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP2 VDD VSS integrator cw={ci2_w} cl={ci2_l}
++       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD IBP2 VDD VSS integrator cw={ci2_w} cl={ci2_l}
 Xint3   SJ3P SJ3N TOP3P TOP3N OUTP OUTN VCM P1E P2E P1 P1B P2 P2B
-+       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB IBP3 VDD VSS integrator cw={ci3_w} cl={ci3_l}
++       CH1 CH1B CH2 CH2B RST RSTB PDH PDHB HOLD IBP3 VDD VSS integrator cw={ci3_w} cl={ci3_l}
 
 * ----------------------------------------------------------------------------
 * Branches

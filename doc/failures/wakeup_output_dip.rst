@@ -36,19 +36,29 @@ The limit of the project's row wake_out_low is 0.5 V.
 ========
 
 In PD the stage-2 driver gates are clamped to VSS, and CMC and VCMB are
-pulled to VDD, so both halves of stage 2 are off. At pda the drivers follow
-the stage-1 outputs within tens of nanoseconds, while CMC must fall about
-1.1 V from VDD to VCMB through the CMFB's reset path, and VCMB is pulled
-down only by the few microamperes of its replica branch. The drivers
-therefore sink current from the outputs before the sources deliver theirs,
-and the reset switches, fed from the 1 kOhm VCM source, cannot hold the
-outputs. VCM itself sags with them.
+pulled to VDD, so both halves of stage 2 are off. Through the closed output
+chopper the clamp also holds the stage-1 outputs (D1A, D1B) at VSS, so the
+stage-1 common-mode sense node (CMS), the stage-1 loads and the VCMB replica
+are off as well. At pda the driver gates follow the stage-1 outputs directly,
+while the loads' gates follow only through CMS, which lags behind the
+0.9 MOhm sense resistors. The drivers therefore overshoot their operating
+point and sink more than the sources can deliver, since CMC must also fall
+about 1.1 V from VDD to VCMB through the CMFB's reset path. The reset
+switches, fed from the 1 kOhm VCM source, cannot hold the outputs, and VCM
+itself sags with them.
+
+A scratch copy of the wakeup deck at ss_cold (schematic op-amp and CMFB,
+circuit of commit 4e0ef63 with the hold line tied low, 100 us) shows the
+sequence. 0.2 us after pda the driver gate G2P of int3 stood at 0.91 V while
+CMS was at 0.43 V, G2P peaked at 1.16 V at 0.5 us, and OUTP fell to 0.185 V
+and VCM to 0.45 V at 0.49 us after pda.
 
 3. Attempts
 ===========
 
-Each attempt was simulated at ss_cold on a scratch copy of the wakeup deck
-(schematic core, 70 us to 78 us, PD released at 65 us, pda at 70.3 us).
+Attempts 1 to 3 were simulated at ss_cold on a scratch copy of the wakeup
+deck (schematic core, 70 us to 78 us, PD released at 65 us, pda at 70.3 us).
+Attempt 4 is the fix of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -75,15 +85,87 @@ Each attempt was simulated at ss_cold on a scratch copy of the wakeup deck
      - 0.34 V
      - VCMB held at VDD through the hold, so the reservoir only added charge
        to be removed at the release
+   * - 4. The driver clamp to VSS acts in PD only, and from pda to CLK
+       edge 3 a hold line ties each driver gate to CMS
+     - 1.153 V
+     - Stage 1, the replica, VCMB and CMC settle during the hold, and the
+       drivers start from their operating point
 
-4. Status
+4. Fix
+======
+
+The drivers and the sources are now started together from the stage-1
+common mode. ctrl has an output hold, which pda sets asynchronously and the
+first gated CLK rising edge (edge 3 after PD falls) clears, one period
+before rst falls at edge 4. A fifth level shifter in clkgen (xshift_hold)
+takes it to HOLD at VDD. In each op-amp two 1u/0.45u NMOS switches (M26 and
+M27) tie G2P and G2N to CMS while HOLD is high, and the driver clamps (M22
+and M23) stay on PDH, so they act in PD only.
+
+During the hold, D1A, D1B, G2P, G2N and CMS are one node. The stage-1 loads
+run as diodes, each driver mirrors them at its size ratio and cannot sink
+more, and the replica and VCMB settle with them while CMC follows VCMB
+through the reset path. The reset switches hold the outputs near VCM. At
+edge 3 the op-amp's own loop takes over, with one period of CMFB precharge
+left before rst falls.
+
+The scratch deck of section 2 with the hold in place shows G2P and CMS
+within 2 mV of each other through the hold. Both reached 0.83 V 0.2 us
+after pda and settled at 0.900 V. VCMB came within 5 mV of its final
+1.856 V at 0.65 us and CMC at 0.94 us. The lowest output, 1.153 V at 0.36 us
+after pda, falls in the last part of CMC's descent, while the sources still
+lag the drivers. The release of the hold at edge 3 moves the outputs from
+1.473 V down to 1.385 V, well inside the rows.
+
+The wakeup bench was run through ``signoff sim`` at each corner on the
+circuit of commit 4e0ef63, with the op-amp and CMFB simulated from their
+schematics, because the drawn core does not yet hold M26 and M27. The
+figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - out_min_v (wake_out_low)
+     - at least 0.5 V
+     - 1.197 V
+     - 1.153 V
+     - 1.220 V
+   * - out_max_v (wake_out_high)
+     - at most 2.5 V
+     - 1.770 V
+     - 1.762 V
+     - 1.775 V
+   * - cm_rst_err_mv (wake_cm_at_reset)
+     - at most 75 mV
+     - 2.3 mV
+     - 29.2 mV
+     - 13.4 mV
+   * - wake_us (wakeup)
+     - at most 50 us
+     - 7.8 us
+     - 19.5 us
+     - 15.6 us
+   * - ready_margin_us (ready_after_wake)
+     - at least 3.9 us
+     - 28.8 us
+     - 17.0 us
+     - 20.9 us
+
+The clkgen bench, run through ``signoff sim`` at tt on the same commit,
+reads clk_gap 59.5 ns, clk_lead 8.8 ns, clk_gap_lead 68.3 ns, chop_in_gap
+4.4 ns and chop_missed 0, the figures of the CI run at commit 5f8cd97, so
+the fifth level shifter leaves the phase and chopper timing as it was.
+
+5. Status
 =========
 
-None of the three attempts reaches 0.5 V, and each needs the replica that
-sets VCMB to run while the drivers are held off, which the op-amp as drawn
-cannot do: its replica takes its input from the stage-1 common mode, which
-the driver clamp pulls down. The circuit is left as it was before the
-attempts, and row wake_out_low stays pending with the figures of section 1.
-A repair belongs in the op-amp and its layout together: a VCMB replica fed
-from the bias rather than from the stage-1 outputs, or a driver clamp that
-leaves the stage-1 outputs free.
+wake_out_low is met at every corner with the schematic op-amp and CMFB, and
+the other wake-up rows still hold. The figures of section 1 and the pending
+row come from the extracted core, which does not hold the hold switches. The
+wakeup bench must be rerun on the extracted core once the redrawn core with
+M26 and M27 is built, before the row leaves the pending list.

@@ -195,11 +195,13 @@ that covers it.
        pd_entry_states at ss_cold
    * - D3
      - The outputs fall towards ground when the bias starts.
-     - open
-     - Three attempts at releasing the stage-2 sources and drivers together
-       were simulated and none kept the outputs above 0.5 V
-       (doc/failures/wakeup_output_dip.rst). The repair needs a VCMB replica
-       that runs while the drivers are held, in the op-amp and its layout.
+     - fixed on the schematic
+     - The driver clamp acts in PD only, and from pda to CLK edge 3 a hold
+       line from ctrl ties each driver gate to the stage-1 common mode, so
+       sources and drivers start together. The lowest output reads 1.15 to
+       1.22 V over the three corners with the schematic op-amp
+       (doc/failures/wakeup_output_dip.rst). The extracted core waits for
+       the hold switches in the layout.
      - wakeup bench, rows wake_out_low and wake_out_high, wake_cm_at_reset
    * - D4
      - READY rises 16 CLK edges (62.5 us) after PD falls, after the
@@ -258,9 +260,10 @@ the test or run that covers each.
      - supply bench
    * - E3
      - Stage-2 sources that lead the drivers push the outputs up.
-     - open
-     - Part of D3. Releasing both together was tried and is recorded with
-       D3.
+     - fixed on the schematic
+     - Part of D3. The drivers are never clamped while the sources run, and
+       the highest output after PD release reads 1.76 to 1.78 V over the
+       three corners with the schematic op-amp.
      - wakeup bench, rows wake_out_high and wake_cm_at_reset
    * - E4
      - The stops were tied to slow ramps without proof.

@@ -156,6 +156,54 @@ figures are given in the table below.
      - 17.0 us
      - 20.9 us
 
+The same bench was run at the six crossings of the ranges of the crossing
+runs, with the same circuit and schematics. Five ran through, and every
+wake-up row held at each of them, as the table below gives. At fast MOS
+with worst-case passives (3.3 V, 27 C) ngspice stopped with "timestep too
+small" at 23.45 us, in the active stretch ahead of PD while the hold line
+was low. The stop falls 14 ns after an even CLK rising edge, the instant of
+the chopper's update to CH1 given in the failure note "Whole filter stops at
+one non-converged timepoint".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - out_min_v
+     - out_max_v
+     - cm_rst_err_mv
+     - wake_us
+   * - ss, 3.0 V, -40 C, typical passives
+     - 1.153 V
+     - 1.763 V
+     - 29.2 mV
+     - 19.5 us
+   * - ff, 3.0 V, 85 C, best-case passives
+     - 1.213 V
+     - 1.768 V
+     - 5.1 mV
+     - 7.8 us
+   * - sf, 3.0 V, -40 C
+     - 1.173 V
+     - 1.764 V
+     - 19.4 mV
+     - 15.6 us
+   * - fs, 3.0 V, -40 C
+     - 1.163 V
+     - 1.763 V
+     - 25.6 mV
+     - 19.5 us
+   * - ss, 3.3 V, 27 C, best-case passives
+     - 1.183 V
+     - 1.770 V
+     - 6.7 mV
+     - 7.8 us
+   * - ff, 3.3 V, 27 C, worst-case passives
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+
 The clkgen bench, run through ``signoff sim`` at tt on the same commit,
 reads clk_gap 59.5 ns, clk_lead 8.8 ns, clk_gap_lead 68.3 ns, chop_in_gap
 4.4 ns and chop_missed 0, the figures of the CI run at commit 5f8cd97, so

@@ -19,31 +19,33 @@ Vi_vddd    vddd_src   vddd      0
 Vpd        pd_src     0         {vddd}
 Rpd        pd_src     pd        50
 
-Xctrl      clk pd clkl chopl rstl pdal ready vddd vss ctrl_cells
+Xctrl      clk pd clkl chopl rstl pdal holdl ready vddd vss ctrl_cells
 Xload_clk  clkl  shift_clk  shift_clkb  vddd vdd vss lshift
 Xload_chop chopl shift_chop shift_chopb vddd vdd vss lshift
 Xload_rst  rstl  shift_rst  shift_rstb  vddd vdd vss lshift
 Xload_pd   pdal  shift_pd   shift_pdb   vddd vdd vss lshift
+Xload_hold holdl shift_hold shift_holdb vddd vdd vss lshift
 Cready     ready      0         10f
 
 * pin loads of the macro's fixture
 Cpin_clk   clk        0         0.2p
 Cpin_pd    pd         0         0.2p
 
-.save i(vi_vddd) v(pdal) v(rstl) v(chopl) v(ready)
+.save i(vi_vddd) v(pdal) v(rstl) v(holdl) v(chopl) v(ready)
 
 .control
 tran 100n 31.25u 0 uic
 rusage all
 meas tran pd_vddd avg i(vi_vddd) from=7.8125u to=31.25u
 
-* ctrl must sit in its PD state: pda and rst high, chop and READY low
+* ctrl must sit in its PD state: pda, rst and hold high, chop and READY low
 meas tran pda_min   min v(pdal)  from=7.8125u to=31.25u
 meas tran rst_min   min v(rstl)  from=7.8125u to=31.25u
+meas tran hold_min  min v(holdl) from=7.8125u to=31.25u
 meas tran chop_max  max v(chopl) from=7.8125u to=31.25u
 meas tran ready_max max v(ready) from=7.8125u to=31.25u
-if (pda_min lt 0.9 * vddd) or (rst_min lt 0.9 * vddd)
-  echo "Error: ctrl is not in its PD state, pda or rst low"
+if (pda_min lt 0.9 * vddd) or (rst_min lt 0.9 * vddd) or (hold_min lt 0.9 * vddd)
+  echo "Error: ctrl is not in its PD state, pda, rst or hold low"
 end
 if (chop_max gt 0.1 * vddd) or (ready_max gt 0.1 * vddd)
   echo "Error: ctrl is not in its PD state, chop or READY high"

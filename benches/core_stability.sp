@@ -64,7 +64,8 @@ cld3n  outn3 0 {cload}
 * The summing-junction paths are 1 GOhm, a 30 Hz corner with the
 * integrating cap. A switched-capacitor CMFB settles where
 * CMC = VCMB + (output CM - VCM), not at VCMB, so a controlled source holds
-* CMC at that point through 10 MOhm, far below the loop crossings.
+* CMC at that point through 10 MOhm. Against 100 MOhm it lowers pm_cm by
+* about 0.5 deg and leaves pm_dm within 0.01 deg.
 rdc3p  sjp3 outp3 1G
 rdc3n  sjn3 outn3 1G
 bcmc3  cmct3 0 v = v(vcmb3) + 0.5 * (v(outp3) + v(outn3)) - v(vcm3)

@@ -108,7 +108,8 @@ cld3n  outn3 0 {cload}
 * The summing-junction paths are 1 GOhm, a 30 Hz corner with the
 * integrating cap. A switched-capacitor CMFB settles where
 * CMC = VCMB + (output CM - VCM), not at VCMB, so a controlled source holds
-* CMC at that point through 10 MOhm, far below the loop crossings.
+* CMC at that point through 10 MOhm. Against 100 MOhm it lowers pm_cm by
+* about 0.5 deg and leaves pm_dm within 0.01 deg.
 rdc1p  sjp1 outp1 1G
 rdc1n  sjn1 outn1 1G
 bcmc1  cmct1 0 v = v(vcmb1) + 0.5 * (v(outp1) + v(outn1)) - v(vcm1)

@@ -274,15 +274,20 @@ foreach chop 1 2
       * each crossing is the first falling one.
       meas ac f_loop_dm_{$case} when tdm_db = 0 fall = 1
       meas ac f_loop_cm_{$case} when tcm_db = 0 fall = 1
-      meas ac f_amp_{$case}     when gain_db = 0 fall = 1
       meas ac pm_dm_raw         find tdm_deg at = f_loop_dm_{$case}
       meas ac pm_cm_raw         find tcm_deg at = f_loop_cm_{$case}
+      meas ac gain_100k_db      find gain_db at = 1e5
 
       * The unwrapped phase can sit a whole turn off, so each margin is
       * folded into -180 to 180 deg.
       let pm_dm_{$case}_deg = pm_dm_raw - 360 * floor((pm_dm_raw + 180) / 360)
       let pm_cm_{$case}_deg = pm_cm_raw - 360 * floor((pm_cm_raw + 180) / 360)
-      let ugf_dm_{$case}_mhz  = f_amp_{$case} / 1e6
+
+      * The op-amp's gain in place need not fall through 0 dB, because with a
+      * long nulling resistor its output impedance against the load leaves a
+      * shelf near 0 dB. Its unity-gain frequency is therefore extrapolated
+      * from 100 kHz, on the single-pole slope.
+      let ugf_dm_{$case}_mhz  = 0.1 * 10^(gain_100k_db / 20)
       let loop_dm_{$case}_mhz = f_loop_dm_{$case} / 1e6
       print pm_dm_{$case}_deg pm_cm_{$case}_deg ugf_dm_{$case}_mhz loop_dm_{$case}_mhz
 
@@ -308,8 +313,8 @@ foreach chop 1 2
 end
 
 * worst case
-* ugf_dm_mhz is the op-amp's own crossing with its load in place, and
-* loop_dm_mhz the lowest differential loop crossover.
+* ugf_dm_mhz is the op-amp's lowest unity-gain frequency with its load in
+* place, and loop_dm_mhz the lowest differential loop crossover.
 let pm_dm_deg   = $pm_dm_worst
 let pm_cm_deg   = $pm_cm_worst
 let ugf_dm_mhz  = $ugf_worst

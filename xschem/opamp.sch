@@ -50,8 +50,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -280 0 0 {name=M24 l=0.4u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -280 0 0 {name=M25 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1800 60 0 0 {name=R1 w=0.5u l=680u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2140 60 0 1 {name=R2 w=0.5u l=680u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3720 -40 0 0 {name=R3 w=1u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4420 -40 0 0 {name=R4 w=1u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3720 -40 0 0 {name=R3 w=1u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4420 -40 0 0 {name=R4 w=1u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3720 60 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4420 60 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 T {CH1B and CH2B are not used, as the choppers are NMOS switches.} 100 -540 0 0 0.2 0.2 {}
@@ -93,10 +93,10 @@ T {stage 2, ten replica
 fingers, 5x load W/L
 for 50 uA} 4085 195 0 0 0.18 0.18 {}
 T {PD clamp, minimum size} 3705 295 0 0 0.18 0.18 {}
-T {Miller nulling, 8.4
-kOhm, above 1/gm of
-stage 2 for a left-
-half-plane zero} 3840 -60 0 0 0.18 0.18 {}
+T {Miller nulling, 10.4
+kOhm, left-half-plane
+zero, 40 um: 64.7 deg
+at ff_hot, 32 um: 60.1} 3840 -60 0 0 0.18 0.18 {}
 T {Miller cap, 1.35 pF
 for 5 MHz with the
 pair gm, bottom plate
@@ -108,10 +108,10 @@ T {stage 2, ten replica
 fingers, 5x load W/L
 for 50 uA} 4785 195 0 0 0.18 0.18 {}
 T {PD clamp, minimum size} 4405 295 0 0 0.18 0.18 {}
-T {Miller nulling, 8.4
-kOhm, above 1/gm of
-stage 2 for a left-
-half-plane zero} 4540 -60 0 0 0.18 0.18 {}
+T {Miller nulling, 10.4
+kOhm, left-half-plane
+zero, 40 um: 64.7 deg
+at ff_hot, 32 um: 60.1} 4540 -60 0 0 0.18 0.18 {}
 T {Miller cap, 1.35 pF
 for 5 MHz with the
 pair gm, bottom plate

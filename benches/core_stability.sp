@@ -110,8 +110,8 @@ foreach chop 1 2
 
     * operating point
     * A failed operating point falls back to a transient one that has not
-    * settled and leaves CMC some 10 mV off its target, against a few uV when
-    * it converges. The check is therefore held at 1 mV.
+    * settled and leaves CMC some 10 mV off its target, against 0.1 to 0.3 mV
+    * when it converges. The check is therefore held at 1 mV.
     op
     set phase = int
     if $clock eq 1

@@ -48,7 +48,7 @@ SUPPLIES      = ("VDD", "VSS")
 SUPPLY_SPINE  = 0.80
 SUPPLY_CUTS   = 2
 
-NULLING_LENGTH = 32     # R3 and R4, um of rppd
+NULLING_LENGTH = 40     # R3 and R4, um of rppd
 
 # ----------------------------------------------------------------------------
 # Devices

@@ -154,6 +154,10 @@ OPAMP_ROWS = [
 OPAMP_CAPS = cap_column("C1 C2 C2 C1 C2 C1 C1 C2", {"C1": ("ZP", "OUTP"), "C2": ("ZN", "OUTN")},
                         unit_side(30, 30, 4))
 
+# C3 and C4 (4 x 4 um each), the bypass of the CM sense resistors, as one
+# unit apiece between dummies
+OPAMP_CAPS += cap_column("C3 C4", {"C3": ("CMS", "D1A"), "C4": ("CMS", "D1B")}, 4.0)
+
 OPAMP_PORTS = "INP INN OUTP OUTN CMC VCMB CH1 CH1B CH2 CH2B IBP PDH PDHB HOLD VDD VSS"
 
 # Spines left to right. Each net of one half has the mirror neighbours of its

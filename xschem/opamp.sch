@@ -347,3 +347,16 @@ C {lab_pin.sym} 4340 610 0 1 {name=l66 lab=CMS}
 C {lab_pin.sym} 4360 560 0 1 {name=l67 lab=VSS}
 T {wake-up hold, driver gates to CMS
 from pda release to edge 3} 3700 600 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 560 0 0 {name=C3 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2140 560 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+N 1800 530 1800 510 {lab=CMS}
+N 1800 590 1800 610 {lab=D1A}
+N 2140 530 2140 510 {lab=CMS}
+N 2140 590 2140 610 {lab=D1B}
+C {lab_pin.sym} 1800 510 0 1 {name=l68 lab=CMS}
+C {lab_pin.sym} 1800 610 0 1 {name=l69 lab=D1A}
+C {lab_pin.sym} 2140 510 0 1 {name=l70 lab=CMS}
+C {lab_pin.sym} 2140 610 0 1 {name=l71 lab=D1B}
+T {CM sense bypass, 25 fF across R1 and R2.
+The CMS node pole of the 2 MOhm sense sits
+near the CM loop crossover (about 1 MHz)} 1860 600 0 0 0.18 0.18 {}

@@ -318,7 +318,7 @@ def cmfb_share(netlist_text, area_f_per_m2):
     shares charge between the refresh capacitor (Cr) and the sense capacitor
     with its coupling to CMC (Cs), and removes Cr / (Cr + Cs) of the error."""
     body = subcircuit(netlist_text, "cmfb")
-    sense, refresh = [], []
+    sense, refresh, refresh_pairs = [], [], set()
     for line in body.splitlines():
         words = line.split()
         if not words or words[0].startswith(("*", ".")):
@@ -330,13 +330,18 @@ def cmfb_share(netlist_text, area_f_per_m2):
             capacitance = (area_f_per_m2 * width * length
                            + ladder_design.PERIMETER_F_PER_M * 2 * (width + length))
             nodes = {words[1].upper(), words[2].upper()}
-            (sense if "CMC" in nodes and nodes & {"OUTP", "OUTN"} else refresh).append(capacitance)
+            if "CMC" in nodes and nodes & {"OUTP", "OUTN"}:
+                sense.append(capacitance)
+            else:
+                refresh.append(capacitance)
+                refresh_pairs.add(frozenset(nodes))
         elif words[0][0].upper() == "C" and len(words) >= 4:
             nodes = {words[1].upper(), words[2].upper()}
             if "CMC" in nodes and nodes & {"OUTP", "OUTN"}:
                 sense.append(spice_number(words[3]))
-    if len(refresh) != 2 or not sense:
-        raise BenchError(f"the cmfb holds {len(refresh)} refresh capacitors, expected 2")
+    # A drawn capacitor may be split into parallel units.
+    if len(refresh_pairs) != 2 or not sense:
+        raise BenchError(f"the cmfb holds {len(refresh_pairs)} refresh capacitors, expected 2")
     cs, cr = sum(sense) / 2, sum(refresh) / 2
     return cr / (cr + cs)
 

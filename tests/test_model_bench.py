@@ -296,6 +296,18 @@ def test_cmfb_coupling_adds_to_the_sense_capacitor():
     assert share == pytest.approx(unit / (2 * unit + 10e-15), rel=1e-9)
 
 
+def test_cmfb_capacitors_drawn_as_units_give_the_same_share():
+    half = 13e-6 / 2 ** 0.5
+    text = CMFB.format(coupling="0f")
+    for line in [line for line in text.splitlines() if "cap_cmim" in line]:
+        words = line.split()
+        units = "\n".join(f"{words[0]}u{index} {words[1]} {words[2]} cap_cmim l={half} w={half}"
+                          for index in range(2))
+        text = text.replace(line, units)
+    share = model_bench.cmfb_share(text, 1.5e-3)
+    assert share == pytest.approx(0.5, rel=1e-9)
+
+
 def test_cmfb_without_its_refresh_capacitors_fails():
     text = CMFB.format(coupling="0f").replace("X15 a_3 a_4 cap_cmim l=13u w=13u\n", "")
     with pytest.raises(BenchError, match="refresh"):

@@ -31,7 +31,7 @@ Cready     ready      0         10f
 Cpin_clk   clk        0         0.2p
 Cpin_pd    pd         0         0.2p
 
-.save i(vi_vddd) v(pdal) v(rstl) v(holdl) v(chopl) v(ready)
+.save i(vi_vddd) v(vddd) v(pdal) v(rstl) v(holdl) v(chopl) v(ready)
 
 .control
 tran 100n 31.25u 0 uic
@@ -39,15 +39,16 @@ rusage all
 meas tran pd_vddd avg i(vi_vddd) from=7.8125u to=31.25u
 
 * ctrl must sit in its PD state: pda, rst and hold high, chop and READY low
+meas tran logic_vdd avg v(vddd)  from=7.8125u to=31.25u
 meas tran pda_min   min v(pdal)  from=7.8125u to=31.25u
 meas tran rst_min   min v(rstl)  from=7.8125u to=31.25u
 meas tran hold_min  min v(holdl) from=7.8125u to=31.25u
 meas tran chop_max  max v(chopl) from=7.8125u to=31.25u
 meas tran ready_max max v(ready) from=7.8125u to=31.25u
-if (pda_min lt 0.9 * vddd) or (rst_min lt 0.9 * vddd) or (hold_min lt 0.9 * vddd)
+if (pda_min lt 0.9 * logic_vdd) or (rst_min lt 0.9 * logic_vdd) or (hold_min lt 0.9 * logic_vdd)
   echo "Error: ctrl is not in its PD state, pda, rst or hold low"
 end
-if (chop_max gt 0.1 * vddd) or (ready_max gt 0.1 * vddd)
+if (chop_max gt 0.1 * logic_vdd) or (ready_max gt 0.1 * logic_vdd)
   echo "Error: ctrl is not in its PD state, chop or READY high"
 end
 let ctrl_pd_ua = 1e6 * abs(pd_vddd)

@@ -5,6 +5,8 @@
 # current comes from a copy mapped to kit cells: active (benches/supply_ctrl.sp)
 # and held in PD (benches/supply_ctrl_pd.sp).
 
+import argparse
+import os
 import re
 import sys
 
@@ -27,13 +29,17 @@ DECK_ERROR = re.compile(r"^\s*Error:.*$", re.MULTILINE)
 # ----------------------------------------------------------------------------
 
 def add(macro, ctrl, ctrl_pd):
-    """The bench's figures from the three decks' figures."""
+    """The bench's figures from the three decks' figures. Without the active
+    ctrl deck (ctrl None) the active current is left out."""
     first = macro["macro_pd_first_ua"] + ctrl_pd["ctrl_pd_ua"]
     second = macro["macro_pd_second_ua"] + ctrl_pd["ctrl_pd_ua"]
+    active = {}
+    if ctrl is not None:
+        active = {"idd_ma": macro["macro_active_ma"] + 1e-3 * ctrl["ctrl_active_ua"],
+                  "idd_ctrl_ua": ctrl["ctrl_active_ua"]}
     return {
-        "idd_ma": macro["macro_active_ma"] + 1e-3 * ctrl["ctrl_active_ua"],
+        **active,
         "idd_vdd_ma": macro["macro_active_vdd_ma"],
-        "idd_ctrl_ua": ctrl["ctrl_active_ua"],
         "ipd_ua": max(first, second),
         "ipd_first_ua": first,
         "ipd_second_ua": second,
@@ -54,14 +60,27 @@ def deck_errors(folder, name):
 # Main
 # ----------------------------------------------------------------------------
 
+def active_deck_runs(temperature, wanted):
+    """Whether the active ctrl deck runs at this temperature (C)."""
+    return wanted is None or abs(temperature - wanted) < 0.5
+
+
 def main():
-    if sys.argv[1:]:
-        print(f"supply_bench: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="supply bench")
+    parser.add_argument("--active-temp", type=float,
+                        help="run the active ctrl deck only at this temperature (C)")
+    arguments = parser.parse_args()
     try:
         header, netlist, folder, variables = signoff_run()
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        decks = dict(DECKS)
+        if not active_deck_runs(temperature, arguments.active_temp):
+            del decks["ctrl"]
+            print(f"supply_bench: active ctrl deck not run at {temperature:g} C, "
+                  f"idd_ma is given at {arguments.active_temp:g} C only")
+
         results = {}
-        for name, (deck, wanted) in DECKS.items():
+        for name, (deck, wanted) in decks.items():
             values, cpu = run(name, deck, wanted, header, netlist, folder, variables)
             errors = deck_errors(folder, name)
             if errors:
@@ -75,7 +94,7 @@ def main():
             if cpu is not None:
                 print(f"{name}_cpu_s = {cpu:.1f}")
 
-        for name, value in add(results["macro"], results["ctrl"], results["ctrl_pd"]).items():
+        for name, value in add(results["macro"], results.get("ctrl"), results["ctrl_pd"]).items():
             print(f"{name} = {value:.6g}")
     except (BenchError, OSError) as error:
         print(f"supply_bench: {error}", file=sys.stderr)

@@ -53,3 +53,23 @@ def test_an_error_line_of_a_deck_is_found(tmp_path):
 def test_a_clean_deck_has_no_error_line(tmp_path):
     (tmp_path / "ctrl_pd.log").write_text("ctrl_pd_ua = 0.02\nNo errors found in the netlist\n")
     assert supply_bench.deck_errors(tmp_path, "ctrl_pd") == []
+
+
+# ----------------------------------------------------------------------------
+# The active ctrl deck
+# ----------------------------------------------------------------------------
+
+def test_without_the_active_deck_no_active_figure_is_given():
+    result = supply_bench.add(MACRO, None, CTRL_PD)
+    assert "idd_ma" not in result and "idd_ctrl_ua" not in result
+    assert result["ipd_ua"] == pytest.approx(0.085)
+
+
+@pytest.mark.parametrize("temperature, wanted, runs", [
+    (27.0, 27.0, True), (85.0, 27.0, False), (-40.0, 27.0, False), (85.0, None, True)])
+def test_active_deck_runs_at_its_temperature(temperature, wanted, runs):
+    assert supply_bench.active_deck_runs(temperature, wanted) is runs
+
+
+def test_an_unset_temperature_does_not_run_the_active_deck():
+    assert supply_bench.active_deck_runs(float("nan"), 27.0) is False

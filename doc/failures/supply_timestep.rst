@@ -274,7 +274,10 @@ The deck as it stood before is the 55-period deck without pin loads.
 The held deck agrees with the deck as it stood within 1% wherever both ran,
 and it ran through at every corner, at ss_cold and -40 C too (0.01276 uA),
 in about 15 s. The active deck stopped at ss_cold and -40 C at a CLK rise
-(11 T with the pin loads, 15 T without them), as the copy did before. No
-row reads the active current there, because idd_active is bounded at tt
-only, and every PD row of the supply bench is read at 85 C, so the bench
-does not run at ss_cold and -40 C.
+(11 T with the pin loads, 15 T without them), as the copy did before, and
+once ctrl had gained its hold output it stopped at ss_cold and 85 C at 10 T
+as well (signoff sim of the supply bench, commit c2bc00d). Only idd_active,
+bounded at tt and 27 C, reads the active current, so the bench runs the
+active deck at 27 C alone and gives no active figure at 85 C. Every PD row of
+the supply bench is read at 85 C, so the bench does not run at ss_cold and
+-40 C.

@@ -195,13 +195,12 @@ that covers it.
        pd_entry_states at ss_cold
    * - D3
      - The outputs fall towards ground when the bias starts.
-     - fixed on the schematic
+     - fixed
      - The driver clamp acts in PD only, and from pda to CLK edge 3 a hold
        line from ctrl ties each driver gate to the stage-1 common mode, so
-       sources and drivers start together. The lowest output reads 1.15 to
-       1.22 V over the three corners with the schematic op-amp
-       (doc/failures/wakeup_output_dip.rst). The extracted core waits for
-       the hold switches in the layout.
+       sources and drivers start together. The lowest output reads 1.14 to
+       1.22 V over the three corners with the extracted op-amp and CMFB
+       (doc/failures/wakeup_output_dip.rst).
      - wakeup bench, rows wake_out_low and wake_out_high, wake_cm_at_reset
    * - D4
      - READY rises 16 CLK edges (62.5 us) after PD falls, after the
@@ -260,10 +259,10 @@ the test or run that covers each.
      - supply bench
    * - E3
      - Stage-2 sources that lead the drivers push the outputs up.
-     - fixed on the schematic
+     - fixed
      - Part of D3. The drivers are never clamped while the sources run, and
        the highest output after PD release reads 1.76 to 1.78 V over the
-       three corners with the schematic op-amp.
+       three corners with the extracted op-amp and CMFB.
      - wakeup bench, rows wake_out_high and wake_cm_at_reset
    * - E4
      - The stops were tied to slow ramps without proof.
@@ -289,3 +288,142 @@ the test or run that covers each.
      - The retiming latches have no keeper, so PDH alone sets the slave, and
        the supply bench enters PD from both chopper states.
      - supply bench's macro deck, row pd_entry_states; clkgen bench
+
+5. Findings on the corners and the drawn core
+=============================================
+
+The main that closed the corners, drew the core and added the model was
+reviewed by reading its netlists, layout script, benches and post scripts,
+by a fresh-clone CI run and by short scratch runs. The table gives each
+finding with the test or run that covers it. Rows marked open are not built
+yet and stand as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - F1
+     - The differential phase margin was met only at an operating point that
+       the filter never has, and in one chopper state only.
+     - fixed
+     - Both stability benches hold CMC at the CMFB's own equilibrium,
+       VCMB + (output CM - VCM), void the run unless CMC lies within 1 mV
+       of it, and measure every loop in both chopper states and both phases.
+       The nulling resistors are 40 um of rppd in place of 32 um
+       (doc/failures/stability_cmfb_equilibrium.rst), and the fast silicon,
+       3.0 V, 85 C crossing is a corner of the core configuration.
+     - stability and core_stability benches, rows stability_dm,
+       stability_cm and core_pm_dm
+   * - F2
+     - The drawn op-amp's two halves saw different neighbours.
+     - fixed
+     - The spines and channel tracks are mirrored about the two halves, with
+       ground tracks and spines between groups; the two chopper states
+       agree within 0.01 deg (doc/failures/chopper_state_margin.rst). The
+       shields cut a stray bypass of the CM sense resistors, which two
+       25 fF capacitors now provide (doc/failures/cm_sense_bypass.rst).
+     - doc/core_coupling.rst, core_stability in both states
+   * - F3
+     - The Miller and CMFB capacitors were single plates, and the supply
+       spines were thin.
+     - fixed
+     - Matched MIM units with dummies, and VDD and VSS port spines of 0.8 um
+       with two cuts a via, sized from the kit's current-density rules.
+     - DRC and LVS of the core configuration
+   * - F4
+     - A bias-fed VCMB replica alone does not cure the wake-up dip.
+     - fixed
+     - The stage-1 replica stays, the clamp acts in PD only, and the hold
+       line of G2 starts sources and drivers together
+       (doc/failures/wakeup_output_dip.rst).
+     - wakeup bench, rows wake_out_low and wake_out_high
+   * - F5
+     - The PSRR fit can read high or low without warning.
+     - open
+     - Not built yet: a fit check that moves the ladder's poles by 0.5% each
+       way and fails beyond its row's bound.
+     - none yet
+   * - F6
+     - The noise estimate leaves out the sampled wideband op-amp noise.
+     - open
+     - Not built yet.
+     - none yet
+   * - F7
+     - The full scale comes from output levels that nothing measured.
+     - open
+     - Not built yet.
+     - none yet
+   * - F8
+     - Some benches drive or load blocks ideally.
+     - partly fixed
+     - The supply bench takes each pin's current by its magnitude. The
+       clkgen bench's ideal sources and lumped loads, and PD without source
+       impedance in the whole-filter decks, are not changed yet.
+     - supply bench
+   * - F9
+     - The power-down current had no figure at tt.
+     - fixed
+     - ctrl's PD current comes from a deck that holds PD, since PD clears
+       every register; it agrees with the earlier deck within 1% where both
+       ran (doc/failures/supply_timestep.rst). The macro deck runs once a
+       condition, and the bias fault is caught on a bias-block bench.
+     - supply bench at every corner at 85 C, row ipd_bias
+   * - F10
+     - CI cannot land on a smaller or busier machine.
+     - open
+     - Not built yet. The second macro deck and the bias fault's
+       whole-filter reruns are gone.
+     - CPU table in the README
+   * - F11
+     - The fullscale bench reads start-up ringing as distortion.
+     - open
+     - Not built yet.
+     - none yet
+
+6. Findings on the later plan changes
+=====================================
+
+The changes of the plan that followed the review above were read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - G1
+     - A hold that pulls CMC down with the drivers clamped pushes the
+       outputs up.
+     - fixed
+     - The drivers are never clamped while the sources run.
+     - wakeup bench, row wake_out_high
+   * - G2
+     - The driver clamp also turns off stage 1 and the replica.
+     - fixed
+     - The VSS clamp acts on PDH alone, and from pda until CLK edge 3 the
+       hold line from ctrl ties each driver gate to CMS through M26 and M27.
+     - wakeup bench, rows wake_out_low and wake_cm_at_reset; logic bench
+   * - G3
+     - The 72-period mismatch record has no ground window.
+     - open
+     - Not built yet.
+     - none yet
+   * - G4
+     - The cut response and fullscale records are shorter than one period
+       of their tones.
+     - open
+     - Not built yet.
+     - none yet
+   * - G5
+     - The 180-minute CPU budget cannot be reached by cutting records.
+     - open
+     - Not built yet; the budget is 300 CPU minutes.
+     - none yet

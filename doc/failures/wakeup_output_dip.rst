@@ -212,8 +212,31 @@ the fifth level shifter leaves the phase and chopper timing as it was.
 5. Status
 =========
 
-wake_out_low is met at every corner with the schematic op-amp and CMFB, and
-the other wake-up rows still hold. The figures of section 1 and the pending
-row come from the extracted core, which does not hold the hold switches. The
-wakeup bench must be rerun on the extracted core once the redrawn core with
-M26 and M27 is built, before the row leaves the pending list.
+With the redrawn core, which holds M26 and M27, and the CM sense bypass,
+the wakeup bench on the extracted op-amp and CMFB (signoff sim of the
+wakeup bench at commit c2bc00d) reads the figures below, so wake_out_low is met
+at every corner and leaves the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest output
+     - Highest output
+     - CM error at rst
+     - Wake-up
+   * - tt
+     - 1.183 V
+     - 1.773 V
+     - 2.3 mV
+     - 7.8 us
+   * - ss_cold
+     - 1.142 V
+     - 1.762 V
+     - 29.0 mV
+     - 19.5 us
+   * - ff_hot
+     - 1.217 V
+     - 1.782 V
+     - 13.4 mV
+     - 15.6 us

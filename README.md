@@ -18,42 +18,45 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 5f8cd97 (`.ci/run`, 2026-12-24, HOME empty). The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. "not measured" means that ngspice stopped before the run printed the figure, and signoff/pending lists each such row with its reason. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 4231956 (`.ci/run`, 2026-12-24, HOME empty), which ended in SIGNOFF PASS. The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. The power-down rows are read at 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | transistors | met |
+| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | 0.0015 dB | -0.0009 dB | 0.0036 dB | transistors | met |
 | stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | transistors | met |
 | thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | transistors | met, tt only by the limits |
 | dynamic_range (1% THD over in-band noise) | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | model and estimate | met |
 | chopper_noise (stretch, chopper off less on at 1 kHz) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | estimate | stretch not met |
-| offset (worst of 8 samples) | at most 3 mV | 0.29 mV | | | transistors, mismatch | met |
-| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 64.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
-| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 72.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
+| offset (worst of 8 samples) | at most 3 mV | 0.21 mV | | | transistors, mismatch | met |
+| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 65.5 dB | | | transistors, mismatch | met, stretch 60 dB met |
+| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 81.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
 | wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | transistors | met |
 | idd_active | at most 1.0 mA | 0.442 mA | | | transistors | met, tt only by the limits |
-| idd_pd (85 C, after an active stretch) | at most 1 uA | not measured | 0.020 uA | 0.444 uA | transistors | open at tt |
-| stability_dm (worst integrator) | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | transistors | met |
-| stability_cm (worst integrator) | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | transistors | met |
-| model_gain (model against transistors at 2 kHz) | at most 0.2 dB | 0.00001 dB | 0.0036 dB | 0.0042 dB | model and transistors | met |
+| idd_pd (85 C, after an active stretch) | at most 1 uA | 0.089 uA | 0.021 uA | 0.487 uA | transistors | met |
+| stability_dm (worst integrator, state and phase) | at least 60 deg | 71.6 deg | 82.4 deg | 62.8 deg | transistors | met |
+| stability_cm (worst integrator, state and phase) | at least 45 deg | 72.2 deg | 72.7 deg | 73.7 deg | transistors | met |
+| model_gain (model against transistors at 2 kHz) | at most 0.2 dB | 0.0049 dB | 0.0002 dB | 0.0100 dB | model and transistors | met |
 | logic_bench | 0 failures | 0 | | | RTL and model | met |
 | slack_setup (slow and fast, 5% derate) | at least 0 ns | 19.81 ns | | | routed logic | met |
-| slack_hold (slow and fast, 5% derate) | at least 0 ns | 0.105 ns | | | routed logic | met |
+| slack_hold (slow and fast, 5% derate) | at least 0 ns | 0.110 ns | | | routed logic | met |
 | route_drc | 0 violations | 0 | | | routed logic | met |
 | clk_gap (project) | at least 10 ns | 59.5 ns | 64.5 ns | 54.1 ns | transistors | met |
 | clk_lead (project) | at least 3 ns | 8.8 ns | 8.7 ns | 8.2 ns | transistors | met |
 | clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | transistors | met |
 | chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | transistors | met |
 | chop_missed (project) | 0 | 0 | 0 | 0 | transistors | met |
-| pd_entry_states (project, CH1 step between the two PD entries) | at least 1.5 V | 3.3 V | 3.0 V | 3.6 V | transistors, macro deck | met |
-| ipd_macro (project, PD current of the macro's own pins) | at most 1 uA | 0.0013 uA | 0.00038 uA | 0.051 uA | transistors, macro deck | met |
-| wake_out_low (project, lowest output after PD release) | at least 0.5 V | 0.38 V | 0.12 V | 0.70 V | transistors | not met (doc/failures/wakeup_output_dip.rst) |
-| wake_out_high (project) | at most 2.5 V | 1.78 V | 1.76 V | 1.78 V | transistors | met |
-| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.5 mV | transistors | met |
+| pd_entry_states (project, CH1 step between the two PD entries, 85 C) | at least 1.5 V | 3.3 V | 3.0 V | 3.6 V | transistors | met |
+| ipd_macro (project, PD current of the macro's own pins, 85 C) | at most 1 uA | 0.0094 uA | 0.0016 uA | 0.059 uA | transistors | met |
+| ipd_bias (project, IBIAS current of the bias block in PD, 85 C) | at most 0.1 uA | 0.00002 uA | 0.000005 uA | 0.00007 uA | transistors | met |
+| wake_out_low (project, lowest output after PD release) | at least 0.5 V | 1.18 V | 1.14 V | 1.22 V | transistors | met |
+| wake_out_high (project) | at most 2.5 V | 1.77 V | 1.76 V | 1.78 V | transistors | met |
+| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.4 mV | transistors | met |
 | ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
 | ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
-The supply bench adds two decks: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, from the same CLK and PD (doc/failures/supply_timestep.rst gives why). In the CI run of this section the mapped copy stopped ngspice at tt and 85 C, so idd_pd has no figure at tt; it ran through at ss_cold and ff_hot. The rows that need no current of ctrl's own (pd_entry_states and ipd_macro, the PD current into the macro's own pins after an active stretch) read the macro deck alone, as the bench supply_macro, so that a stop in the ctrl deck does not take their figures with it. The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_macro, which read 10.01 to 10.09 uA with the fault over the three corners in the fault run of the CI run of this section. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, which read 70.1 to 71.2 dB with the fault, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench, which counted 877 failures, both in the same run.
+Both stability benches hold CMC at the CMFB's own equilibrium, VCMB + (output CM - VCM), and void a run unless CMC lies within 1 mV of it. Every loop is measured in both chopper states and in its integrating and its hold phase, and the worst case is the figure (doc/failures/stability_cmfb_equilibrium.rst). The differential margin leaves 2.8 deg above the 60 deg limit at ff_hot, and the row core_pm_dm of the core configuration (int3 alone, extracted core) reads 71.6, 82.4, 62.8 and 63.2 deg at tt, ss_cold, ff_hot and the fast silicon, 3.0 V, 85 C crossing, 2.8 deg or more above its limit at each. The common-mode margin leaves 27.2 deg.
+
+The supply bench runs three decks and adds them: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, once active and once held in PD (doc/failures/supply_timestep.rst gives why). Since PD sets or clears every register of ctrl, its PD current is taken from a deck that holds PD from time zero, which runs through at every corner and agrees within 1% with the earlier deck where both ran. Each pin current counts by its magnitude. The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_bias on the bias block alone, which read 10.01 to 10.04 uA with the fault over the three corners in the fault run of the CI run of this section. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, which read 70.1 to 71.2 dB with the fault, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench, which counted 877 failures, both in the same run.
 
 ## 3. Pins
 
@@ -84,7 +87,7 @@ baritone_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/
 
 ## 6. Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. The whole filter is not signed off: rows stand on the pending list, and the CI run of section 2 ended in SIGNOFF OPEN for signoff/baritone.toml (idd_pd and wake_out_low open, both on the pending list; all three of its faults caught), with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. In the CI run of section 2, signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml each ended in SIGNOFF PASS, with all four faults caught, and signoff/pending is empty. The stretch row chopper_noise (18.0 to 18.6 dB against 20 dB) is printed unmet and gates nothing.
 
 The main job runs the response bench at the typical corner:
 
@@ -102,22 +105,24 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 ## 8. Devices and simulation cost
 
-The whole filter holds 296 sg13_hv MOS (ladder 180, clkgen 105, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl five sg13g2_buf_2 cells with 20 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 44 kit cells.
+The whole filter holds 310 sg13_hv MOS (ladder 186, clkgen 113, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl six sg13g2_buf_2 cells with 24 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 45 kit cells.
 
-The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56, supply and supply_macro 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. The times below are those of its single-thread runs: for the supply decks ngspice's own analysis time, for the others the span from the deck's writing to its last output.
+The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56 and the supply macro deck 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. The times below are those of its single-thread runs, each the span from the deck's writing to its last output.
 
-| Bench | Run | Time | Per clock period |
+| Bench | Runs | Time a run | Per clock period |
 |---|---|---|---|
-| response | tt, ss_cold, ff_hot | 1603, 1593, 1600 s | 8.0 s |
-| fullscale | tt | 3257 s | 8.5 s |
-| mismatch | each of 8 samples | 1396 to 1494 s | 7.8 to 8.3 s |
-| wakeup | tt, ss_cold, ff_hot | 349 to 377 s | 6.2 to 6.7 s |
-| supply | tt (macro deck, ctrl deck) | 197 s, 117 s | 3.6 s (macro deck, PD periods included) |
-| supply_macro | tt, ss_cold, ff_hot | 280, 283, 267 s | 4.9 to 5.2 s (PD periods included) |
-| clkgen | tt | 199 s | |
-| stability | tt | 8 s | |
+| response | tt, ss_cold, ff_hot | 1975, 1939, 1922 s | 9.6 to 9.9 s |
+| fullscale | tt | 3827 s | 9.9 s |
+| mismatch | each of 8 samples | 1648 to 1760 s | 9.2 to 9.8 s |
+| wakeup | tt, ss_cold, ff_hot | 450, 452, 410 s | 7.3 to 8.1 s |
+| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 238 to 323 s | |
+| clkgen | tt, ss_cold, ff_hot | 219 to 255 s | |
+| model | tt, ss_cold, ff_hot | 37 to 51 s | |
+| stability | tt, ss_cold, ff_hot | 22 to 27 s | |
+| bias_pd | tt, ss_cold, ff_hot at 85 C | 1 to 2 s | |
+| clkgen crossings (signoff/crossings.toml) | 4 corners | 191 to 200 s | |
 
-The budget of 3 s a clock period at tt is not met, and no setting that cuts the timepoints runs through: the stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst). The whole CI run took 64.0 minutes of wall time (3841 s), against the aim of 30 minutes and the limit of 45, and its ngspice runs took about 417 CPU minutes in all, summed as above, the fault and crossing runs included; the fullscale run alone took 54 minutes against the 25-minute limit for a run.
+The whole CI run took 69.0 minutes of wall time (4141 s), against CI's limit of 120 minutes, and its ngspice runs took about 461 CPU minutes in all, summed as above with the fault, core and crossing runs, against the plan's budget of 300. The fullscale run alone took 64 minutes against the 25-minute limit for a run. Every run of the filter cost about a fifth more a clock period than in the CI run at commit 5f8cd97 (response 8.0 s, fullscale 8.5 s). The redrawn core carries more wiring capacitance and keeps its MIM units as separate devices, and the same run can also cost more on a busier host. Which of these accounts for the rise was not measured. The stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst), so no setting that cuts the timepoints runs through. The CPU budget is not met, and a 2-core machine remains out of reach until the cost per clock period falls.
 
 ## 9. Repository
 

@@ -2,7 +2,7 @@
 
 baritone-filter is a hard macro for the receive path of the POTS line codec on a VoIP access-gateway chip. It is a fully differential switched-capacitor lowpass on IHP SG13G2 (sg13_hv MOS, cap_cmim): a third-order Chebyshev LDI ladder with 0.1 dB ripple and a 3400 Hz passband edge, clocked at 256 kHz. The first stage of each of its three op-amps is chopped at 128 kHz, half the clock, which moves the op-amp's 1/f noise and offset out of the voice band. The analog core runs from VDD (3.0 to 3.6 V), and a small control block, which divides the clock, sequences power-down and reports READY, runs from VDDD (1.08 to 1.32 V).
 
-Every figure in this datasheet names the run that made it and its source: the transistors (the schematic of every block, with the drawn op-amp and CMFB simulated from their extracted layout), the behavioural model, or an estimate. Section 11 lists the runs. The macro is not signed off, because rows of the specification and of the project stand open, and section 10 lists what is not met.
+Every figure in this datasheet names the run that made it and its source: the transistors (the schematic of every block, with the drawn op-amp and CMFB simulated from their extracted layout), the behavioural model, or an estimate. Section 11 lists the runs. In the run of section 11 every configuration ended in SIGNOFF PASS. The stretch goal on chopper noise is not met, and section 10 lists it with the other open cases.
 
 ## 1. Block diagram
 
@@ -59,23 +59,23 @@ The table below holds every row of the specification at each corner where it run
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | -0.0033 dB | -0.0047 dB | -0.0021 dB | 0.295 dB | transistors |
+| Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | 0.0015 dB | -0.0009 dB | 0.0036 dB | 0.296 dB | transistors |
 | Attenuation at 8 kHz relative to 2 kHz | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | 1.70 dB | transistors |
 | THD at 1 kHz, 1.0 Vrms differential output | at most 1 % | 0.026 % | | | 0.97 % | transistors, tt only |
 | Dynamic range at 1% THD | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | 16.1 dB | model and noise estimate |
 | Chopper-on input noise below chopper-off at 1 kHz (stretch) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | -2.0 dB | estimate from .noise |
-| Offset, differential output, worst sample | at most 3 mV | 0.29 mV | | | 2.71 mV | transistors, mismatch |
-| PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 64.0 dB | | | 18.0 dB | transistors, mismatch |
-| PSRR from ground at 20 kHz, worst sample | at least 46 dB | 72.0 dB | | | 26.0 dB | transistors, mismatch |
+| Offset, differential output, worst sample | at most 3 mV | 0.21 mV | | | 2.79 mV | transistors, mismatch |
+| PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 65.5 dB | | | 19.5 dB | transistors, mismatch |
+| PSRR from ground at 20 kHz, worst sample | at least 46 dB | 81.0 dB | | | 35.0 dB | transistors, mismatch |
 | Wake-up, PD release to output CM within 10 mV | at most 50 us | 7.8 us | 19.5 us | 15.6 us | 30.5 us | transistors |
 | Active current, VDD, VDDD and IBIAS | at most 1.0 mA | 0.442 mA | | | 0.558 mA | transistors, tt only |
-| Power-down current at 85 C, clock running | at most 1 uA | no figure | 0.020 uA | 0.444 uA | 0.556 uA | transistors |
-| Power-down current of the macro's own pins, ctrl's left out (project row) | at most 1 uA | 0.0013 uA | 0.00038 uA | 0.051 uA | 0.949 uA | transistors, at each corner's temperature |
-| Differential loop phase margin, worst integrator | at least 60 deg | 67.2 deg | 76.2 deg | 60.1 deg | 0.1 deg | transistors |
-| Common-mode loop phase margin, worst integrator | at least 45 deg | 60.6 deg | 53.0 deg | 69.1 deg | 8.0 deg | transistors |
-| Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.00001 dB | 0.0036 dB | 0.0042 dB | 0.196 dB | model and transistors |
+| Power-down current at 85 C, clock running | at most 1 uA | 0.089 uA | 0.021 uA | 0.487 uA | 0.513 uA | transistors |
+| Power-down current of the macro's own pins at 85 C, ctrl's left out (project row) | at most 1 uA | 0.0094 uA | 0.0016 uA | 0.059 uA | 0.941 uA | transistors |
+| Differential loop phase margin, worst integrator, chopper state and phase | at least 60 deg | 71.6 deg | 82.4 deg | 62.8 deg | 2.8 deg | transistors |
+| Common-mode loop phase margin, worst integrator, chopper state and phase | at least 45 deg | 72.2 deg | 72.7 deg | 73.7 deg | 27.2 deg | transistors |
+| Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.0049 dB | 0.0002 dB | 0.0100 dB | 0.190 dB | model and transistors |
 
-The specification's stretch goals of 60 dB PSRR are met (64.0 dB from VDD and 72.0 dB from ground). All 8 mismatch samples ran through in the run of section 11; the worst offset is 0.286 mV (sample 1), and the worst PSRR 63.97 dB from VDD (sample 4) and 72.03 dB from ground (sample 6). The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
+The specification's stretch goals of 60 dB PSRR are met (65.5 dB from VDD and 81.0 dB from ground). All 8 mismatch samples ran through in the run of section 11. The worst offset is 0.214 mV and the worst PSRR from VDD 65.54 dB (both sample 3), and the worst PSRR from ground 80.98 dB (sample 6). The phase margins are taken with CMC at the CMFB's own equilibrium, in both chopper states and in each integrator's integrating and hold phase. The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
 
 ## 5. Power-down and wake-up
 
@@ -83,7 +83,8 @@ PD clears every register of the control block at once. In PD the phases stop in 
 
 | Edge | Event |
 |---|---|
-| 2 | The two-flop synchronizer releases the bias and the phases, with the integrators still in reset |
+| 2 | The two-flop synchronizer releases the bias and the phases, with the integrators still in reset and the stage-2 driver gates held at the stage-1 common mode |
+| 3 | The hold ends and each op-amp's own loop takes over |
 | 2 to 4 | The CMFB sense capacitors are precharged with the bias live |
 | 4 | The integrators are released |
 | 10 | READY rises (36.6 us at 256 kHz) |
@@ -95,11 +96,11 @@ The wake-up figures below come from the wakeup bench (active for 40 us, 20 us in
 | Wake-up, PD release to output CM within 10 mV | 7.8 us | 19.5 us | 15.6 us | at most 50 us |
 | READY after PD release | 36.6 us | 36.6 us | 36.6 us | at most 50 us |
 | READY after the output CM has settled | 28.8 us | 17.0 us | 20.9 us | after wake-up |
-| Output CM less VCM when the integrators are released | 2.3 mV | 29.0 mV | 13.5 mV | at most 75 mV |
-| Lowest output after PD release | 0.38 V | 0.12 V | 0.70 V | at least 0.5 V (not met) |
-| Highest output after PD release | 1.78 V | 1.76 V | 1.78 V | at most 2.5 V |
+| Output CM less VCM when the integrators are released | 2.3 mV | 29.0 mV | 13.4 mV | at most 75 mV |
+| Lowest output after PD release | 1.18 V | 1.14 V | 1.22 V | at least 0.5 V |
+| Highest output after PD release | 1.77 V | 1.76 V | 1.78 V | at most 2.5 V |
 
-When the bias starts, the stage-2 drivers start ahead of the current sources and pull one output below 0.5 V for about 1 us at tt and ss_cold (section 10). The output common mode is back within 10 mV of VCM well ahead of READY at every corner.
+From the release of the bias until CLK edge 3 a hold line ties each stage-2 driver gate to the stage-1 common mode, so the drivers mirror the stage-1 loads while the sources, the VCMB replica and the CMFB settle, and the reset switches hold the outputs near VCM. The output common mode is back within 10 mV of VCM well ahead of READY at every corner.
 
 ## 6. Typical curves
 
@@ -109,7 +110,7 @@ The frequency response of the nominal ladder, the model at each corner and the t
 
 ![Frequency response](response.png)
 
-The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, 1 ms window, 1 kHz bins). The harmonics lie 80 dB and more below the tone, the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.0007 %:
+The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, 1 ms window, 1 kHz bins). The harmonics lie 80 dB and more below the tone, the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.0003 %:
 
 ![Full-scale spectrum](spectrum.png)
 
@@ -127,8 +128,8 @@ Dynamic range is the full-scale output at 1% THD over the in-band output noise f
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Op-amp input noise at 1 kHz, chopper held | 248 nV/rtHz | 217 nV/rtHz | 269 nV/rtHz |
-| Op-amp input noise at 1 kHz, chopped | 30.1 nV/rtHz | 25.4 nV/rtHz | 33.9 nV/rtHz |
+| Op-amp input noise at 1 kHz, chopper held | 249 nV/rtHz | 218 nV/rtHz | 270 nV/rtHz |
+| Op-amp input noise at 1 kHz, chopped | 30.2 nV/rtHz | 25.5 nV/rtHz | 34.0 nV/rtHz |
 | Output noise, 20 Hz to 4 kHz | 61.9 uVrms | 52.0 uVrms | 71.2 uVrms |
 | of which kT/C | 61.6 uVrms | 51.8 uVrms | 70.8 uVrms |
 | of which the op-amps | 6.3 uVrms | 5.3 uVrms | 7.1 uVrms |
@@ -144,11 +145,11 @@ The model (model/baritone_model.sv, real-number SystemVerilog in Icarus) steps t
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Op-amp DC gain (A0) | 79.6 dB | 81.6 dB | 77.2 dB |
-| Unity-gain frequency in place (GBW_HZ) | 8.71 MHz | 10.09 MHz | 8.07 MHz |
+| Unity-gain frequency in place (GBW_HZ) | 9.00 MHz | 11.02 MHz | 8.10 MHz |
 | Output range, half-gain points | 0.49 to 2.83 V | 0.46 to 2.57 V | 0.53 to 3.06 V |
-| CMFB share of the CM error removed per refresh | 0.499 | 0.499 | 0.499 |
+| CMFB share of the CM error removed per refresh | 0.498 | 0.498 | 0.498 |
 
-The model's gain at 2 kHz lies within 0.0042 dB of the transistors' at every corner (section 4), and its attenuation at 8 kHz within 0.01 dB. The long sweeps of the model (frequency response from 100 Hz to 127 kHz and THD against level at each corner) are recorded, with the long transistor record, in doc/sweeps.rst.
+The model's gain at 2 kHz lies within 0.010 dB of the transistors' at every corner (section 4), and its attenuation at 8 kHz within 0.01 dB. The long sweeps of the model (frequency response from 100 Hz to 127 kHz and THD against level at each corner) are recorded, with the long transistor record, in doc/sweeps.rst.
 
 ## 9. Control logic and layout
 
@@ -157,13 +158,13 @@ The control block (rtl/baritone_ctrl.sv) goes through the kit's stock OpenROAD f
 | Quantity | Value |
 |---|---|
 | Worst setup slack, slow and fast | 19.81 ns |
-| Worst hold slack, slow and fast | 0.105 ns |
+| Worst hold slack, slow and fast | 0.110 ns |
 | Violations left after detailed routing | 0 |
-| Cells, area | 61, 947 um2 |
+| Cells, area | 65, 1003 um2 |
 
 Its self-checking testbench, the reset test (which fails on any unknown output) and the testbench of the power-down sequence around the model read 0 failures.
 
-The op-amp and its CMFB are drawn by one KLayout script from the kit's PCells. The op-amp cell measures 178.2 x 189.6 um. Both cells are DRC-clean and LVS-matched, and the phase margin of the extracted op-amp with its CMFB in int3 with 5 pF reads 67.2, 76.2 and 60.1 deg at tt, ss_cold and ff_hot.
+The op-amp and its CMFB are drawn by one KLayout script from the kit's PCells, with the two halves of the op-amp mirrored, matched MIM units with dummies and supply spines sized from the kit's current-density rules. The op-amp cell measures 187.1 x 214.0 um and the CMFB 88.8 x 111.0 um. Both cells are DRC-clean and LVS-matched, and the phase margin of the extracted op-amp with its CMFB in int3 with 5 pF, worst of both chopper states and both phases, reads 71.6, 82.4 and 62.8 deg at tt, ss_cold and ff_hot and 63.2 deg at fast silicon, 3.0 V and 85 C.
 
 ![Core layout](core_layout.png)
 
@@ -179,11 +180,9 @@ The rows not met, and the cases left open, are listed below.
 
 | Item | Figure | Status |
 |---|---|---|
-| Lowest output after PD release (project row, at least 0.5 V) | 0.38 V at tt, 0.12 V at ss_cold | not met after three recorded attempts. The stage-2 drivers start ahead of the current sources when the bias starts. The fix needs a VCMB replica that runs while the drivers are held, in the op-amp and its layout |
-| Power-down current at tt and 85 C | no figure | ngspice stops with "timestep too small" on the mapped copy of the control block at the PD entry, so the supply bench gives no figure there. The other corners read 0.020 uA (ss_cold) and 0.444 uA (ff_hot) |
 | Chopper noise reduction (stretch) | 18.0 to 18.6 dB | stretch goal of 20 dB not met. The stage-1 1/f noise still dominates at 128 kHz |
-| Differential phase margin at ff_hot | 60.1 deg | met by 0.1 deg. A crossing run at fast silicon, 3.0 V and 85 C read 59.7 deg on the first drawing of the core |
-| CPU per clock period at tt | 8.0 s (response, 200 periods in 1603 s) | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
+| Differential phase margin at ff_hot | 62.8 deg | met with 2.8 deg to spare, and 63.2 deg at fast silicon, 3.0 V and 85 C |
+| CPU per clock period at tt | 9.9 s (response, 200 periods in 1975 s) | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
 
 ## 11. Runs
 
@@ -191,4 +190,4 @@ The figures above come from the runs below.
 
 | Run | Figures |
 |---|---|
-| Fresh-clone CI run at commit 5f8cd97 (`signoff run signoff/baritone.toml` and `signoff run signoff/core.toml`, 2026-12-24, HOME empty) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |
+| Fresh-clone CI run at commit 4231956 (`.ci/run`, 2026-12-24, HOME empty: `signoff run` on signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |

@@ -1,6 +1,6 @@
 model_opamp  op-amp of int3 in place: gain, swing, offset and noise
 * ----------------------------------------------------------------------------
-* model_opamp.sp  int3's op-amp held in CH1, gain, swing, noise
+* model_opamp.sp  int3's op-amp in each chopper state, gain, swing, noise
 * ----------------------------------------------------------------------------
 * One of the decks of the model bench (scripts/model_bench.py), run under
 * signoff's header and netlist for the corner.
@@ -16,7 +16,8 @@ model_opamp  op-amp of int3 in place: gain, swing, offset and noise
 * ----------------------------------------------------------------------------
 * Supplies and static controls
 * ----------------------------------------------------------------------------
-* Chopper in CH1, int3 integrating on P2, as in the stability bench.
+* Chopper in CH1 to start, int3 integrating on P2. Every analysis is repeated
+* in CH2, and the model bench takes the worse state.
 vdd   vdd  0 {vdd}
 vss   vss  0 0
 vch1  ch1  0 {vdd}
@@ -88,20 +89,57 @@ let vod_v    = v(outp3) - v(outn3)
 let vcmb_v   = v(vcmb3)
 echo "nominal $&outp_v $&outn_v $&vid_v $&vod_v $&vcmb_v"
 
-* gain at the pins and its unity crossing
+* Chopper states
+* The supply level is read from the operating point and kept as a shell
+* variable, since .param values do not reach the control language and a
+* vector stays in the plot that made it.
+let supply = v(vdd)
+set supply_v = $&supply
+
+* gain at the pins and its unity crossing, CH1
 ac dec 20 1 1g
 let gain    = (v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3))
 let gain_db = db(gain)
 meas ac a0_db  find gain_db at = 1
 meas ac gbw_hz when gain_db = 0 fall = 1
-echo "a0_db = $&a0_db"
-echo "gbw_hz = $&gbw_hz"
+echo "a0_db_ch1 = $&a0_db"
+echo "gbw_hz_ch1 = $&gbw_hz"
+
+* the same in CH2
+alter vch1 dc = 0
+alter vch1b dc = $supply_v
+alter vch2 dc = $supply_v
+alter vch2b dc = 0
+op
+ac dec 20 1 1g
+let gain    = (v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3))
+let gain_db = db(gain)
+meas ac a0_db  find gain_db at = 1
+meas ac gbw_hz when gain_db = 0 fall = 1
+echo "a0_db_ch2 = $&a0_db"
+echo "gbw_hz_ch2 = $&gbw_hz"
 
 * Output sweep with no differential output, so both outputs stand at one
 * level and each output's own limits show in the differential gain. Each
-* point prints its operating point, then the gain at 1 Hz.
+* point prints its operating point, then the gain at 1 Hz, in CH2 (cm2)
+* and then in CH1 (cm).
 foreach level 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75 1.8 1.85 1.9 1.95 2.0 2.05 2.1 2.15 2.2 2.25 2.3 2.35 2.4 2.45 2.5 2.55 2.6 2.65 2.7 2.75 2.8 2.85 2.9 2.95 3.0 3.05 3.1 3.15 3.2 3.25 3.3 3.35 3.4 3.45 3.5
   alter vcmt dc = $level
+  alter vch1 dc = 0
+  alter vch1b dc = $supply_v
+  alter vch2 dc = $supply_v
+  alter vch2b dc = 0
+  op
+  let outp_v = v(outp3)
+  let outn_v = v(outn3)
+  echo "cm2_op $level $&outp_v $&outn_v"
+  ac lin 1 1 1
+  let gain_mag = mag((v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3)))
+  echo "cm2_gain $level $&gain_mag"
+  alter vch1 dc = $supply_v
+  alter vch1b dc = 0
+  alter vch2 dc = 0
+  alter vch2b dc = $supply_v
   op
   let outp_v = v(outp3)
   let outn_v = v(outn3)
@@ -112,14 +150,24 @@ foreach level 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
 end
 alter vcmt dc = 1.5
 
-* input-referred noise with the chopper held, 1 Hz to 10 MHz
-noise v(outp3, outn3) vser dec 20 1 10meg
-let input_total_v = inoise_total
-echo "input_total_v = $&input_total_v"
-
+* input-referred noise with the chopper held in CH1, 1 Hz to 10 MHz
 * The totals are the current plot after noise, the spectra the one before.
+op
+noise v(outp3, outn3) vser dec 20 1 10meg
+echo "input_total_ch1 = $&inoise_total"
 setplot previous
-wrdata noise_off.txt inoise_spectrum onoise_spectrum
+wrdata noise_ch1.txt inoise_spectrum onoise_spectrum
+
+* the same held in CH2
+alter vch1 dc = 0
+alter vch1b dc = $supply_v
+alter vch2 dc = $supply_v
+alter vch2b dc = 0
+op
+noise v(outp3, outn3) vser dec 20 1 10meg
+echo "input_total_ch2 = $&inoise_total"
+setplot previous
+wrdata noise_ch2.txt inoise_spectrum onoise_spectrum
 echo "model_opamp done"
 .endc
 .end

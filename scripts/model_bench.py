@@ -6,6 +6,7 @@
 import math
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,9 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DECKS = {
     "caps": ("benches/model_caps.sp", ["cap_" + name for name in ladder_design.NAMES]),
-    "opamp": ("benches/model_opamp.sp", ["a0_db", "gbw_hz", "input_total_v"]),
+    "opamp": ("benches/model_opamp.sp",
+              [f"{name}_{state}" for state in ("ch1", "ch2")
+               for name in ("a0_db", "gbw_hz", "input_total")]),
 }
 NOISE_FILE = "noise_off.txt"
+CHOPPER_STATES = ("ch1", "ch2")
 CTRL_RTL = "rtl/baritone_ctrl.sv"
 
 # ----------------------------------------------------------------------------
@@ -78,6 +82,27 @@ def sweep(log, name):
     if len(rows) < 5:
         raise BenchError(f"the {name} sweep holds {len(rows)} points")
     return np.array(rows)
+
+
+def worse_state(found):
+    """The op-amp figures of the worse chopper state: the lower gain and
+    unity-gain frequency, and the state with the larger input noise."""
+    for name in ("a0_db", "gbw_hz", "input_total"):
+        if any(f"{name}_{state}" not in found for state in CHOPPER_STATES):
+            raise BenchError(f"no {name} in both chopper states")
+    noisier = max(CHOPPER_STATES, key=lambda state: found[f"input_total_{state}"])
+    return {"a0_db": min(found[f"a0_db_{state}"] for state in CHOPPER_STATES),
+            "gbw_hz": min(found[f"gbw_hz_{state}"] for state in CHOPPER_STATES),
+            "noise_state": noisier}
+
+
+def lower_gain(first, second):
+    """One swing sweep from two, with the lower gain at each level."""
+    if first.shape != second.shape or not np.allclose(first[:, 0], second[:, 0]):
+        raise BenchError("the swing sweeps of the two chopper states differ in their levels")
+    rows = first.copy()
+    rows[:, 3] = np.minimum(first[:, 3], second[:, 3])
+    return rows
 
 
 def nominal_point(log):
@@ -424,10 +449,14 @@ def block_runs(header, netlist, folder):
 
     log, found, cpu = run_deck("opamp", header, netlist, folder)
     results["cpu"]["opamp"] = cpu
+    found = worse_state(found)
     a0 = 10 ** (found["a0_db"] / 20)
     nominal = nominal_point(log)
-    low_half, high_half = swing_limits(sweep(log, "cm"))
+    low_half, high_half = swing_limits(lower_gain(sweep(log, "cm"), sweep(log, "cm2")))
     low, high = model_swing(low_half, high_half)
+
+    # The spectrum of the noisier state stands as the op-amp's noise.
+    shutil.copyfile(folder / f"noise_{found['noise_state']}.txt", folder / NOISE_FILE)
     frequency, density, output = read_noise(folder / NOISE_FILE)
     check_noise(frequency, density, output)
 

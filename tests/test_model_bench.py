@@ -365,3 +365,36 @@ def test_parameters_cover_the_model():
     assert set(params) == set(model_bench.model_run.PARAMETERS)
     assert params["C_IN1"] == CAPS["c_in1"]
     assert params["READY_EDGES"] == 10
+
+
+# ----------------------------------------------------------------------------
+# Chopper states
+# ----------------------------------------------------------------------------
+
+STATES = {"a0_db_ch1": 79.6, "a0_db_ch2": 79.2, "gbw_hz_ch1": 9.0e6, "gbw_hz_ch2": 9.1e6,
+          "input_total_ch1": 3.0e-6, "input_total_ch2": 3.2e-6}
+
+
+def test_worse_state_takes_the_lower_gain_and_the_noisier_state():
+    worse = model_bench.worse_state(STATES)
+    assert worse == {"a0_db": 79.2, "gbw_hz": 9.0e6, "noise_state": "ch2"}
+
+
+def test_worse_state_in_the_other_order():
+    swapped = {"a0_db_ch1": 79.2, "a0_db_ch2": 79.6, "gbw_hz_ch1": 9.1e6, "gbw_hz_ch2": 9.0e6,
+               "input_total_ch1": 3.2e-6, "input_total_ch2": 3.0e-6}
+    assert model_bench.worse_state(swapped) == {"a0_db": 79.2, "gbw_hz": 9.0e6, "noise_state": "ch1"}
+
+
+def test_worse_state_needs_both_states():
+    with pytest.raises(BenchError, match="both chopper states"):
+        model_bench.worse_state({key: value for key, value in STATES.items() if key != "gbw_hz_ch2"})
+
+
+def test_lower_gain_of_two_sweeps():
+    first = np.array([[0.5, 0.5, 0.5, 10.0], [1.0, 1.0, 1.0, 30.0], [1.5, 1.5, 1.5, 20.0]])
+    second = np.array([[0.5, 0.5, 0.5, 12.0], [1.0, 1.0, 1.0, 25.0], [1.5, 1.5, 1.5, 20.0]])
+    assert list(model_bench.lower_gain(first, second)[:, 3]) == [10.0, 25.0, 20.0]
+    assert list(model_bench.lower_gain(second, first)[:, 3]) == [10.0, 25.0, 20.0]
+    with pytest.raises(BenchError, match="levels"):
+        model_bench.lower_gain(first, second[:2])

@@ -314,6 +314,8 @@ yet and stand as listed.
      - Both stability benches hold CMC at the CMFB's own equilibrium,
        VCMB + (output CM - VCM), void the run unless CMC lies within 1 mV
        of it, and measure every loop in both chopper states and both phases.
+       The model bench's op-amp runs take both chopper states and the
+       worse one.
        The nulling resistors are 40 um of rppd in place of 32 um
        (doc/failures/stability_cmfb_equilibrium.rst), and the fast silicon,
        3.0 V, 85 C crossing is a corner of the core configuration.
@@ -323,8 +325,9 @@ yet and stand as listed.
      - The drawn op-amp's two halves saw different neighbours.
      - fixed
      - The spines and channel tracks are mirrored about the two halves, with
-       ground tracks and spines between groups; the two chopper states
-       agree within 0.01 deg (doc/failures/chopper_state_margin.rst). The
+       ground tracks and spines between groups. The two chopper states
+       agree within 0.005 deg (core_stability, fresh-clone CI run at
+       commit 4231956, extracted layout). The
        shields cut a stray bypass of the CM sense resistors, which two
        25 fF capacitors now provide (doc/failures/cm_sense_bypass.rst).
      - doc/core_coupling.rst, core_stability in both states

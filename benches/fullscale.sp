@@ -13,7 +13,7 @@
 .param amplitude = 0.712
 Vsupply    vdd_src    0         {vdd}
 Vground    vss        0         0
-Vpd        pd         0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
+Vpd        pd_src     0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
 Vcommon    common     0         1.5
 Vtonep     srcp       common    sin(0 {amplitude} 1k)
 Vtonen     srcn       common    sin(0 {-amplitude} 1k)

@@ -25,7 +25,7 @@
 * ----------------------------------------------------------------------------
 Bsupply    vdd_src    0         v = {vdd} + ((time >= {vdd_start} && time < {vdd_start+tone_length}) ? {tone}*sin(2*3.141592653589793*20e3*(time - {vdd_start})) : 0)
 Bground    vss        0         v = (time >= {gnd_start} && time < {gnd_start+tone_length}) ? {tone}*sin(2*3.141592653589793*20e3*(time - {gnd_start})) : 0
-Vpd        pd         0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
+Vpd        pd_src     0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
 Vsrcp      srcp       0         1.5
 Vsrcn      srcn       0         1.5
 

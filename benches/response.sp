@@ -15,7 +15,7 @@
 * PD is held for the first 5 us so that ctrl starts from its cleared state.
 Vsupply    vdd_src    0         {vdd}
 Vground    vss        0         0
-Vpd        pd         0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
+Vpd        pd_src     0         pwl(0 {vddd} 5u {vddd} 5.002u 0)
 Vcommon    common     0         1.5
 Vp2k       tonep      common    sin(0 0.212 2k)
 Vp8k       srcp       tonep     sin(0 0.212 8k)

@@ -17,7 +17,6 @@ Vsupply    vdd        0         {vdd}
 Vground    vss        0         0
 Vi_vddd    vddd_src   vddd      0
 Vpd        pd_src     0         {vddd}
-Rpd        pd_src     pd        50
 
 Xctrl      clk pd clkl chopl rstl pdal holdl ready vddd vss ctrl_cells
 Xload_clk  clkl  shift_clk  shift_clkb  vddd vdd vss lshift

@@ -14,7 +14,7 @@
 * into the 20 us of PD. PD falls at 65 us.
 Vsupply    vdd_src    0         {vdd}
 Vground    vss        0         0
-Vpd        pd         0         pwl(0 {vddd} 5u {vddd} 5.002u 0 45u 0 45.002u {vddd} 65u {vddd} 65.002u 0)
+Vpd        pd_src     0         pwl(0 {vddd} 5u {vddd} 5.002u 0 45u 0 45.002u {vddd} 65u {vddd} 65.002u 0)
 Vcommon    common     0         1.5
 Vtonep     srcp       common    sin(0 0.35 1k)
 Vtonen     srcn       common    sin(0 -0.35 1k)

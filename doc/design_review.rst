@@ -363,11 +363,13 @@ yet and stand as listed.
      - none yet
    * - F8
      - Some benches drive or load blocks ideally.
-     - partly fixed
-     - The supply bench takes each pin's current by its magnitude. The
-       clkgen bench's ideal sources and lumped loads, and PD without source
-       impedance in the whole-filter decks, are not changed yet.
-     - supply bench
+     - fixed
+     - The supply bench takes each pin's current by its magnitude. CLK and
+       PD reach every whole-filter deck through 50 Ohm with 2 ns edges. The
+       clkgen bench runs the whole macro and probes the phase lines inside
+       it, so each line is loaded by the switches that it drives (failure
+       note "Clock generator timed against lumped line loads").
+     - supply bench, whole-filter decks, clkgen bench
    * - F9
      - The power-down current had no figure at tt.
      - fixed

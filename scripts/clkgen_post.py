@@ -12,6 +12,8 @@ import waveform
 
 LINES = ("p1", "p2", "p1e", "p2e", "ch1", "ch1b", "ch2", "ch2b")
 CHOPPER = ("ch1", "ch1b", "ch2", "ch2b")
+# The lines are probed inside the macro of the bench's fixture.
+INSTANCE = "xdut"
 
 
 def crossings(time, value, level):
@@ -77,6 +79,7 @@ def figures(record, vdd):
     # a line does not move exactly once inside its window, or when any
     # chopper edge lies between the window's end and the next window.
     missed = 0
+    judged = 0
     first = chop_edges[0] if chop_edges.size else None
     if first is None:
         missed = len(windows)
@@ -92,6 +95,7 @@ def figures(record, vdd):
             if inside != 1 or outside:
                 bad = True
         missed += bad
+        judged += 1
 
     # Break-before-make between the two chopper phases
     bbms = []
@@ -115,6 +119,7 @@ def figures(record, vdd):
         "chop_bbm_min_ns": min(bbms) * 1e9,
         "chop_bbm_max_ns": max(bbms) * 1e9,
         "periods": len(gaps) // 2,
+        "chopped": judged,
     }
 
 
@@ -128,7 +133,10 @@ def main():
     if arguments.vdd is None:
         raise waveform.MeasurementError("no supply voltage (SIGNOFF_VDD or --vdd)")
 
-    record = waveform.read_wrdata(arguments.record, ["v(%s)" % line for line in LINES])
+    columns = {"v(%s)" % line: "v(%s.%s)" % (INSTANCE, line) for line in LINES}
+    stored = waveform.read_wrdata(arguments.record, list(columns.values()))
+    record = {"time": stored["time"]}
+    record.update({name: stored[column] for name, column in columns.items()})
     # The record ahead of start holds the power-up state of ctrl, which is
     # not a chopper edge.
     kept = record["time"] >= arguments.start
@@ -138,6 +146,8 @@ def main():
     result = figures(record, float(arguments.vdd))
     if result.pop("periods") < arguments.periods:
         raise waveform.MeasurementError("fewer than %d whole periods in the record" % arguments.periods)
+    if result.pop("chopped") < arguments.periods:
+        raise waveform.MeasurementError("fewer than %d chopper periods in the record" % arguments.periods)
     waveform.report(result)
 
 

@@ -72,6 +72,11 @@ def run_figures(record):
     return clkgen_post.figures(record, VDD)
 
 
+def write_probed(path, record):
+    """The record under the names that the bench probes inside the macro."""
+    write_record(path, {name.replace("v(", "v(xdut."): values for name, values in record.items()})
+
+
 def test_known_timing():
     result = run_figures(phases())
     assert result["gap_min_ns"] == pytest.approx(20.0, abs=0.01)
@@ -81,6 +86,7 @@ def test_known_timing():
     assert result["chop_bbm_min_ns"] == pytest.approx(6.0, abs=0.01)
     assert result["chop_missed"] == 0
     assert result["periods"] == 10
+    assert result["chopped"] == 9
 
 
 def test_worst_case_in_both_orders():
@@ -118,35 +124,43 @@ def test_overlap_reads_negative():
 def test_missing_column_fails(tmp_path):
     record = phases(periods=9)
     del record["v(ch2b)"]
-    write_record(tmp_path / "clkgen.txt", record)
+    write_probed(tmp_path / "clkgen.txt", record)
     done = subprocess.run([sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"),
                            "--vdd", "3.3"], capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no column v(ch2b)" in done.stdout
+    assert "no column v(xdut.ch2b)" in done.stdout
 
 
 def test_garbled_record_fails(tmp_path):
-    write_record(tmp_path / "clkgen.txt", phases(periods=9))
+    write_probed(tmp_path / "clkgen.txt", phases(periods=9))
     lines = (tmp_path / "clkgen.txt").read_text().split("\n")
     lines[30] = lines[30].replace("e", "x", 1)
     (tmp_path / "clkgen.txt").write_text("\n".join(lines))
     with pytest.raises(waveform.MeasurementError, match="not a number"):
-        waveform.read_wrdata(tmp_path / "clkgen.txt", ["v(p1)"])
+        waveform.read_wrdata(tmp_path / "clkgen.txt", ["v(xdut.p1)"])
     done = subprocess.run([sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"),
                            "--vdd", "3.3"], capture_output=True, text=True)
     assert done.returncode != 0
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path / "clkgen.txt", phases(periods=5))
+    write_probed(tmp_path / "clkgen.txt", phases(periods=5))
     done = subprocess.run([sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"),
                            "--vdd", "3.3"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "fewer than 8 whole periods" in done.stdout
 
 
+def test_late_chopper_fails(tmp_path):
+    write_probed(tmp_path / "clkgen.txt", phases(chop_periods=range(6, 11)))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"),
+                           "--vdd", "3.3"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "fewer than 8 chopper periods" in done.stdout
+
+
 def test_script_prints_figures(tmp_path):
-    write_record(tmp_path / "clkgen.txt", phases())
+    write_probed(tmp_path / "clkgen.txt", phases())
     done = subprocess.run([sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"),
                            "--vdd", "3.3"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout
@@ -162,7 +176,7 @@ def test_start_drops_power_up_edges(tmp_path):
     # A stray CH1 pulse before the first window, as ctrl powers up
     stray = (time > 0.2 * PERIOD) & (time < 0.3 * PERIOD)
     record["v(ch1)"] = np.where(stray, 0.0, record["v(ch1)"])
-    write_record(tmp_path / "clkgen.txt", record)
+    write_probed(tmp_path / "clkgen.txt", record)
     command = [sys.executable, str(SCRIPT), "--record", str(tmp_path / "clkgen.txt"), "--vdd", "3.3"]
     whole = subprocess.run(command, capture_output=True, text=True)
     assert "chop_margin_min_ns = -" in whole.stdout

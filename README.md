@@ -101,7 +101,7 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 ## 7. Crossing runs
 
-`make crossing-runs` runs the wakeup, supply, bias_pd, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit 0e0a860, on the circuit of section 2 (extracted core), and the run ended in SIGNOFF PASS: every row held at all six crossings, with stability_dm at least 63.20 deg (fast silicon, 3.0 V, 85 C), stability_cm at least 69.29 deg, wake_out_low at least 1.14 V and idd_pd at most 0.43 uA. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml.
+`make crossing-runs` runs the wakeup, supply, bias_pd, stability and clkgen benches at six crossings of the ranges that the locked corners do not take: slow silicon at 3.0 V and -40 C with typical passives, fast silicon at 3.0 V and 85 C, sf and fs at 3.0 V and -40 C, fast MOS with worst-case passives and slow MOS with best-case passives at 3.3 V and 27 C. doc/crossing_runs.rst holds its table from the run at commit 0e0a860, on the circuit of section 2 (extracted core), and the run ended in SIGNOFF PASS: every row held at all six crossings, with stability_dm at least 63.20 deg (fast silicon, 3.0 V, 85 C), stability_cm at least 69.29 deg, wake_out_low at least 1.14 V and idd_pd at most 0.43 uA. The level shifters' crossings at VDD 3.6 V with VDDD 1.08 V run in CI through signoff/crossings.toml, on the whole filter with the clkgen bench.
 
 ## 8. Devices and simulation cost
 

@@ -9,7 +9,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout extract ladder-check test pytest signoff response crossing-runs sweeps datasheet-plots clean
+.PHONY: all netlists layout extract ladder-check test pytest signoff response crossing-runs sweeps datasheet-plots fullscale-check clean
 
 all: netlists layout extract ctrl model
 
@@ -120,6 +120,20 @@ datasheet-plots: sweeps
 	    --fullscale $(RUN_DIR)/spec/fullscale/tt/fullscale.txt \
 	    $(foreach corner,$(SWEEP_CORNERS),--sweep $(corner)=build/sweeps/response_$(corner).csv) \
 	    --noise $(RUN_DIR)/spec/model/tt/noise_off.txt --run "$(RUN_NAME)" --out doc
+
+# Outside CI. The model bench at each corner gives the input of the model's
+# 1% THD level, and the fullscale deck runs there on transistors, about an
+# hour of CPU a corner, FULLSCALE_JOBS runs at once. The record keeps
+# failures, and the target fails after writing it when a run failed or a
+# transistor THD lies above 1%.
+FULLSCALE_CORNERS := tt ss_cold
+FULLSCALE_JOBS    ?= 2
+CHECK_RUN         ?= make fullscale-check at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with local changes')
+
+fullscale-check: all
+	$(PYTHON) scripts/fullscale_check.py $(foreach corner,$(FULLSCALE_CORNERS),--corner $(corner)) \
+	    --jobs $(FULLSCALE_JOBS) --out build/fullscale_check --doc doc/fullscale_check.rst \
+	    --run "$(CHECK_RUN)"
 
 clean:
 	rm -rf build

@@ -150,6 +150,72 @@ foreach level 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
 end
 alter vcmt dc = 1.5
 
+* Differential output sweep at the nominal common mode, out from zero on
+* each side. vdm sets the differential output through the DC paths, which
+* stops short of vdm once the op-amp runs out of gain, so each point prints
+* the output it reached. The steps are finer beyond 1.9 V, where the gain
+* falls. Each side stops at the first level where either state's gain is
+* below 1, because the model's table ends there. CH2 (dm2), then CH1 (dm).
+foreach level 0 0.4 0.8 1.2 1.6 1.9 2 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8
+  alter vdm dc = $level
+  alter vch1 dc = 0
+  alter vch1b dc = $supply_v
+  alter vch2 dc = $supply_v
+  alter vch2b dc = 0
+  op
+  let outp_v = v(outp3)
+  let outn_v = v(outn3)
+  echo "dm2_op $level $&outp_v $&outn_v"
+  ac lin 1 1 1
+  let gain_mag = mag((v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3)))
+  echo "dm2_gain $level $&gain_mag"
+  set gain_two = $&gain_mag
+  alter vch1 dc = $supply_v
+  alter vch1b dc = 0
+  alter vch2 dc = 0
+  alter vch2b dc = $supply_v
+  op
+  let outp_v = v(outp3)
+  let outn_v = v(outn3)
+  echo "dm_op $level $&outp_v $&outn_v"
+  ac lin 1 1 1
+  let gain_mag = mag((v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3)))
+  echo "dm_gain $level $&gain_mag"
+  if ($gain_two < 1) | ($&gain_mag < 1)
+    break
+  end
+end
+foreach level -0.4 -0.8 -1.2 -1.6 -1.9 -2 -2.1 -2.2 -2.3 -2.4 -2.5 -2.6 -2.7 -2.8 -2.9 -3 -3.1 -3.2 -3.3 -3.4 -3.5 -3.6 -3.7 -3.8
+  alter vdm dc = $level
+  alter vch1 dc = 0
+  alter vch1b dc = $supply_v
+  alter vch2 dc = $supply_v
+  alter vch2b dc = 0
+  op
+  let outp_v = v(outp3)
+  let outn_v = v(outn3)
+  echo "dm2_op $level $&outp_v $&outn_v"
+  ac lin 1 1 1
+  let gain_mag = mag((v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3)))
+  echo "dm2_gain $level $&gain_mag"
+  set gain_two = $&gain_mag
+  alter vch1 dc = $supply_v
+  alter vch1b dc = 0
+  alter vch2 dc = 0
+  alter vch2b dc = $supply_v
+  op
+  let outp_v = v(outp3)
+  let outn_v = v(outn3)
+  echo "dm_op $level $&outp_v $&outn_v"
+  ac lin 1 1 1
+  let gain_mag = mag((v(outp3) - v(outn3)) / (v(ampinp) - v(sjp3)))
+  echo "dm_gain $level $&gain_mag"
+  if ($gain_two < 1) | ($&gain_mag < 1)
+    break
+  end
+end
+alter vdm dc = 0
+
 * input-referred noise with the chopper held in CH1, 1 Hz to 10 MHz
 * The totals are the current plot after noise, the spectra the one before.
 op

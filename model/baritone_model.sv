@@ -18,8 +18,7 @@ module baritone_model #(
     parameter real C_33        = 4.499998e-13,
     parameter real A0          = 3162.3,
     parameter real GBW_HZ      = 5.0e6,
-    parameter real VOUT_LOW    = 0.5,
-    parameter real VOUT_HIGH   = 2.5,
+    parameter string OUTPUT_GAIN = "-2.0 1.0 2.0 1.0",
     parameter real VOS         = 1.0e-3,
     parameter real CMFB_SHARE  = 0.4,
     parameter real CM_RELEASE  = 75.0e-3,
@@ -36,10 +35,9 @@ module baritone_model #(
 );
 
     // The non-overlap gap is left out of the phase time.
-    localparam real PI       = 3.14159265358979;
-    localparam real T_PHASE  = 0.5 / 256.0e3;
-    localparam real CENTER   = 0.5 * (VOUT_HIGH + VOUT_LOW);
-    localparam real HALF     = 0.5 * (VOUT_HIGH - VOUT_LOW);
+    localparam real PI         = 3.14159265358979;
+    localparam real T_PHASE    = 0.5 / 256.0e3;
+    localparam int  MAX_POINTS = 256;
 
     logic chop, clk_gated, rst, pda, hold;
     logic chop_applied = 1'b0;
@@ -58,6 +56,13 @@ module baritone_model #(
     real sj_n      [0:2];
     real drive     [0:2];
 
+    // Output gain table
+    real gain_level[0:MAX_POINTS-1];
+    real gain_share[0:MAX_POINTS-1];
+    real gain_drive[0:MAX_POINTS-1];
+    real gain_words[0:2*MAX_POINTS-1];
+    int  gain_points;
+
     baritone_ctrl #(.READY_EDGES(READY_EDGES)) ctrl (
         .clk(clk), .pd(pd), .chop(chop), .clk_gated(clk_gated),
         .rst(rst), .pda(pda), .hold(hold), .ready(ready)
@@ -66,67 +71,141 @@ module baritone_model #(
     // ------------------------------------------------------------------------
     // Output stage
     // ------------------------------------------------------------------------
-    // Each output follows its drive u with an incremental gain of
-    // (1 - x^4)^(5/4), x being the output's share of the half range, so the
-    // gain is flat near the centre and falls to zero at VOUT_LOW and VOUT_HIGH.
+    // OUTPUT_GAIN holds pairs of differential output (V, rising) and the
+    // op-amp's incremental gain there as a share of A0, linear between pairs.
+    // The output v is reached at the drive u = A0 v_id with du/dv = 1 / share,
+    // so the drive is the integral of 1 / share from zero output. Past either
+    // end of the table the output stays at the end level and has no gain,
+    // which can only overstate the distortion.
 
-    function automatic real swing(input real u);
-        real y;
-        y = (u - CENTER) / HALF;
-        return CENTER + HALF * y / ((1.0 + y ** 4) ** 0.25);
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
     endfunction
 
-    function automatic real swing_slope(input real u);
-        real y;
-        y = (u - CENTER) / HALF;
-        return (1.0 + y ** 4) ** (-1.25);
+    function automatic int segment(input real v);
+        int low, high, middle;
+        low  = 0;
+        high = gain_points - 1;
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (v >= gain_level[middle]) low  = middle;
+            else                         high = middle;
+        end
+        return low;
     endfunction
 
-    function automatic real swing_inverse(input real v);
-        real x;
-        x = (v - CENTER) / HALF;
-        if (x >= 1.0 || x <= -1.0)
-            $fatal(1, "baritone_model: %g V lies outside VOUT_LOW to VOUT_HIGH", v);
-        return CENTER + HALF * x / ((1.0 - x ** 4) ** 0.25);
+    function automatic real share_at(input real v);
+        int i;
+        i = segment(v);
+        return gain_share[i] + (gain_share[i + 1] - gain_share[i])
+               * (v - gain_level[i]) / (gain_level[i + 1] - gain_level[i]);
     endfunction
+
+    // Integral of 1 / share from the start of segment i to v. A nearly flat
+    // segment takes the series, since the logarithm would lose its digits.
+    function automatic real drive_step(input int i, input real v);
+        real slope, rise;
+        slope = (gain_share[i + 1] - gain_share[i]) / (gain_level[i + 1] - gain_level[i]);
+        rise  = slope * (v - gain_level[i]) / gain_share[i];
+        if (magnitude(rise) < 1.0e-6)
+            return (v - gain_level[i]) / gain_share[i] * (1.0 - rise / 2.0 + rise * rise / 3.0);
+        return $ln(1.0 + rise) / slope;
+    endfunction
+
+    function automatic real drive_at(input real v);
+        int i;
+        i = segment(v);
+        return gain_drive[i] + drive_step(i, v);
+    endfunction
+
+    task automatic read_gain_table();
+        string rest;
+        real   value, zero;
+        int    count, position;
+
+        count = 0;
+        rest  = OUTPUT_GAIN;
+        while (rest.len() > 0) begin
+            position = 0;
+            while (position < rest.len() && rest[position] == " ") position++;
+            if (position == rest.len()) break;
+            if ($sscanf(rest.substr(position, rest.len() - 1), "%f", value) != 1)
+                $fatal(1, "baritone_model: OUTPUT_GAIN holds a word that is not a number");
+            if (count == 2 * MAX_POINTS)
+                $fatal(1, "baritone_model: OUTPUT_GAIN holds more than %0d points", MAX_POINTS);
+            gain_words[count] = value;
+            count++;
+            while (position < rest.len() && rest[position] != " ") position++;
+            rest = rest.substr(position, rest.len() - 1);
+        end
+
+        if (count % 2 != 0 || count < 4)
+            $fatal(1, "baritone_model: OUTPUT_GAIN needs pairs of level and share, two at least");
+        gain_points = count / 2;
+        for (int i = 0; i < gain_points; i++) begin
+            gain_level[i] = gain_words[2 * i];
+            gain_share[i] = gain_words[2 * i + 1];
+            if (gain_share[i] <= 0.0)
+                $fatal(1, "baritone_model: OUTPUT_GAIN share %g at %g V is not positive",
+                       gain_share[i], gain_level[i]);
+            if (i > 0 && gain_level[i] <= gain_level[i - 1])
+                $fatal(1, "baritone_model: OUTPUT_GAIN levels do not rise at %g V", gain_level[i]);
+        end
+        if (gain_level[0] >= 0.0 || gain_level[gain_points - 1] <= 0.0)
+            $fatal(1, "baritone_model: OUTPUT_GAIN does not span zero output");
+
+        gain_drive[0] = 0.0;
+        for (int i = 0; i < gain_points - 1; i++)
+            gain_drive[i + 1] = gain_drive[i] + drive_step(i, gain_level[i + 1]);
+        zero = drive_at(0.0);
+        for (int i = 0; i < gain_points; i++)
+            gain_drive[i] = gain_drive[i] - zero;
+    endtask
 
     // ------------------------------------------------------------------------
     // Op-amp equilibrium
     // ------------------------------------------------------------------------
     // Charge conservation at each summing junction gives
     //   (CI + CS) v_sj - CI v_out = Q
-    // and the op-amp sets v_outp = swing(drive + d), v_outn = swing(drive - d)
-    // with d = A0 v_id / 2 and v_id = v_sjn - v_sjp + v_os. Eliminating the
-    // junctions leaves
-    //   G(d) = 2 d / A0 + beta (v_outp - v_outn) - (Q_n - Q_p) / (CI + CS) - v_os
-    // with beta = CI / (CI + CS). G rises monotonically in d and is solved by
-    // bracketed Newton steps.
+    // and the op-amp sets the differential output v from its drive
+    // u(v) = A0 v_id, with v_id = v_sjn - v_sjp + v_os, about the common
+    // mode that the CMFB holds. Eliminating the junctions leaves
+    //   H(v) = u(v) / A0 + beta v - (Q_n - Q_p) / (CI + CS) - v_os
+    // with beta = CI / (CI + CS). H rises monotonically in v and is solved by
+    // bracketed Newton steps within the table.
 
     task automatic equilibrium(input real charge_p, input real charge_n, input real cap,
                                input real load, input real bias, input real offset,
                                output real settled_p, output real settled_n);
-        real beta, target, bound, low, high, d, g, slope, step;
+        real beta, target, first, last, low, high, v, h, slope, step;
         beta   = cap / (cap + load);
         target = (charge_n - charge_p) / (cap + load) + offset;
-        bound  = 0.5 * A0 * ((target < 0.0 ? -target : target) + 2.0 * beta * HALF);
-        bound  = 1.01 * bound + 1.0e-9;
-        low    = -bound;
-        high   = bound;
-        d      = target / (2.0 / A0 + 2.0 * beta);
+        first  = gain_level[0];
+        last   = gain_level[gain_points - 1];
 
-        for (int iteration = 0; iteration < 400; iteration++) begin
-            g     = 2.0 * d / A0 + beta * (swing(bias + d) - swing(bias - d)) - target;
-            slope = 2.0 / A0 + beta * (swing_slope(bias + d) + swing_slope(bias - d));
-            if (g > 0.0) high = d;
-            else         low  = d;
-            if ((g < 0.0 ? -g : g) < 1.0e-14 || high - low < 1.0e-15 * (1.0 + bound))
-                break;
-            step = d - g / slope;
-            d = (step > low && step < high) ? step : 0.5 * (low + high);
+        if (drive_at(last) / A0 + beta * last <= target) begin
+            v = last;
+        end else if (drive_at(first) / A0 + beta * first >= target) begin
+            v = first;
+        end else begin
+            low  = first;
+            high = last;
+            v    = target / (1.0 / A0 + beta);
+            if (!(v > low && v < high)) v = 0.5 * (low + high);
+            for (int iteration = 0; iteration < 400; iteration++) begin
+                h     = drive_at(v) / A0 + beta * v - target;
+                slope = 1.0 / (A0 * share_at(v)) + beta;
+                if (h > 0.0) high = v;
+                else         low  = v;
+                if (magnitude(h) < 1.0e-14 || high - low < 1.0e-15 * (last - first))
+                    break;
+                step = v - h / slope;
+                v = (step > low && step < high) ? step : 0.5 * (low + high);
+            end
         end
 
-        settled_p = swing(bias + d);
-        settled_n = swing(bias - d);
+        settled_p = bias + 0.5 * v;
+        settled_n = bias - 0.5 * v;
     endtask
 
     // ------------------------------------------------------------------------
@@ -172,6 +251,7 @@ module baritone_model #(
     // ------------------------------------------------------------------------
 
     initial begin
+        read_gain_table();
         ci[0] = CI1;
         ci[1] = CI2;
         ci[2] = CI3;
@@ -204,7 +284,7 @@ module baritone_model #(
         if (rst !== 1'b0 || pda !== 1'b0) begin
             clear();
             for (int k = 0; k < 3; k++)
-                drive[k] = swing_inverse(vcm + CM_RELEASE);
+                drive[k] = vcm + CM_RELEASE;
         end else if (clk_gated === 1'b1) begin
             // P1, chopper state taken over in the gap ahead of it
             chop_applied = chop;

@@ -26,6 +26,7 @@ DECKS = {
                for name in ("a0_db", "gbw_hz", "input_total")]),
 }
 NOISE_FILE = "noise_off.txt"
+DIFFERENTIAL_FILE = "output_gain.csv"
 CHOPPER_STATES = ("ch1", "ch2")
 CTRL_RTL = "rtl/baritone_ctrl.sv"
 
@@ -42,9 +43,20 @@ SPOT_HZ         = 1e3
 # Share of the peak incremental gain that marks the swing limits
 GAIN_SHARE      = 0.5
 
+# Output gain table. It ends at the last level where the gain is LEAST_GAIN
+# or more, and sweep points closer than LEVEL_MERGE_V count as one.
+LEAST_GAIN      = 1.0
+LEVEL_MERGE_V   = 1e-3
+REPORT_LEVELS_V = (1.0, 2.0, 2.5, 3.0)
+
+# White floor of the op-amp's input noise, read above the flicker tail and
+# within the closed-loop bandwidth that each sample freezes
+WHITE_BAND_HZ   = (1e6, 1e7)
+
 # Full-scale search on the model, 1 kHz at 1% THD
 TONE_HZ         = 1e3
 THD_LIMIT_PCT   = 1.0
+REFERENCE_VRMS  = 1.0
 SETTLE_S        = 0.6e-3
 WINDOW_TONES    = 4
 SEARCH_RUNS     = 12
@@ -142,16 +154,58 @@ def swing_limits(rows, share=GAIN_SHARE):
     return limits[0], limits[1]
 
 
-def model_swing(low_half, high_half, share=GAIN_SHARE):
-    """VOUT_LOW and VOUT_HIGH of the model from the measured limits.
+def lower_differential(first, second):
+    """One differential sweep from two, as (output, gain) rows.
 
-    The model's output gain falls as (1 - x^4)^(5/4) across its half range
-    and reaches zero at VOUT_LOW and VOUT_HIGH. Its limits are placed so that
-    it loses the same share of its gain at the measured levels."""
-    x_share = (1 - share ** 0.8) ** 0.25
-    centre = 0.5 * (low_half + high_half)
-    half = 0.5 * (high_half - low_half) / x_share
-    return centre - half, centre + half
+    At each setting the smaller output and the lower gain of the two
+    chopper states are kept."""
+    if first.shape != second.shape or not np.allclose(first[:, 0], second[:, 0]):
+        raise BenchError("the differential sweeps of the two chopper states differ in their levels")
+    outputs = np.stack([first[:, 1] - first[:, 2], second[:, 1] - second[:, 2]])
+    smaller = np.take_along_axis(outputs, np.argmin(np.abs(outputs), axis=0)[None, :], axis=0)[0]
+    return np.column_stack([smaller, np.minimum(first[:, 3], second[:, 3])])
+
+
+def output_gain_table(rows, a0, least=LEAST_GAIN):
+    """Differential output levels and gain as a share of a0, for the model.
+
+    rows hold (differential output, gain) from the differential sweep. The
+    table runs out from zero output on each side and ends at the last level
+    where the op-amp still has a gain of least or more, before the output
+    stalls against its rails, or at the end of the sweep."""
+    rows = np.asarray(rows, dtype=float)
+    rows = rows[np.argsort(rows[:, 0], kind="stable")]
+    merged = []
+    for output, gain in rows:
+        if merged and output - merged[-1][0] < LEVEL_MERGE_V:
+            merged[-1][1] = min(merged[-1][1], gain)
+        else:
+            merged.append([output, gain])
+    merged = np.array(merged)
+
+    centre = int(np.argmin(np.abs(merged[:, 0])))
+    if abs(merged[centre, 0]) > 0.05:
+        raise BenchError("the differential sweep holds no point near zero output")
+    if abs(merged[centre, 1] / a0 - 1) > 0.05:
+        raise BenchError(f"the differential sweep reads {merged[centre, 1]:.6g} at zero output, "
+                         f"against A0 of {a0:.6g}")
+    kept = [centre]
+    for side in (range(centre - 1, -1, -1), range(centre + 1, len(merged))):
+        for index in side:
+            if merged[index, 1] < least:
+                break
+            kept.append(index)
+    table = merged[sorted(kept)]
+    if table[0, 0] >= 0 or table[-1, 0] <= 0:
+        raise BenchError("the differential sweep has no gain on one side of zero output")
+    return table[:, 0], table[:, 1] / a0
+
+
+def share_at(levels, shares, level):
+    """Gain share of the table at a differential output, zero outside it."""
+    if not levels[0] <= level <= levels[-1]:
+        return 0.0
+    return float(np.interp(level, levels, shares))
 
 
 def read_noise(path):
@@ -182,6 +236,15 @@ def check_noise(frequency, density, output):
     spot = float(np.interp(SPOT_HZ, frequency, density))
     if not density[0] > spot > 0.5 * floor:
         raise BenchError("the noise spectrum shows no 1/f rise toward 1 Hz")
+
+
+def white_floor(frequency, density, band=WHITE_BAND_HZ):
+    """Median input noise density over band, V/rtHz."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 5:
+        raise BenchError(f"the noise spectrum holds too few points from {band[0]:.3g} "
+                         f"to {band[1]:.3g} Hz for the white floor")
+    return float(np.median(density[inside]))
 
 
 # ----------------------------------------------------------------------------
@@ -292,14 +355,41 @@ def ktc_densities(caps, temperature_k):
     return np.array(densities)
 
 
-def noise_powers(caps, opamp_density, temperature_k, band=BAND_HZ):
-    """In-band output noise power (V^2) of the chopped op-amps and of kT/C.
+def feedback_factors(caps):
+    """CI over CI and its branches, each integrator in its integrating phase."""
+    return 1 / (1 + branch_sums(caps))
 
-    opamp_density(f) is the chopped input power density of one op-amp."""
+
+def sampled_factors(caps, gbw_hz, clock_hz=CLOCK_HZ):
+    """Rise of a white floor in band once each integrating phase samples it.
+
+    The closed loop passes the op-amp's noise up to beta GBW, a noise
+    bandwidth of pi/2 beta GBW, and one sample a clock period folds all of
+    it into the first Nyquist band, pi beta GBW / fs times the floor."""
+    return math.pi * feedback_factors(caps) * gbw_hz / clock_hz
+
+
+def sampled_densities(factors, floor):
+    """White density (V^2/Hz) that the sampling adds at each integrator.
+
+    The chopped spectrum already carries the floor once in band, so the
+    images add factor - 1 times it."""
+    return (np.asarray(factors, dtype=float) - 1) * floor ** 2
+
+
+def noise_powers(caps, opamp_density, temperature_k, sampled=(0.0, 0.0, 0.0), band=BAND_HZ):
+    """In-band output noise power (V^2) of the chopped op-amps, of their
+    sampled wideband noise and of kT/C.
+
+    opamp_density(f) is the chopped input power density of one op-amp, and
+    sampled holds the white input density that sampling adds at each
+    integrator. Both reach the output the same way."""
     opamp = output_power(caps, lambda f: opamp_factors(caps, f) * opamp_density(f), band)
+    added = np.asarray(sampled, dtype=float)[:, None]
+    wideband = output_power(caps, lambda f: opamp_factors(caps, f) * added, band)
     ktc = ktc_densities(caps, temperature_k)
     thermal = output_power(caps, lambda f: np.outer(ktc, np.ones_like(f)), band)
-    return opamp, thermal
+    return opamp, wideband, thermal
 
 
 # ----------------------------------------------------------------------------
@@ -434,6 +524,16 @@ def run_deck(name, header, netlist, folder):
         raise BenchError(f"{name}: {error}, see model_{name}.log") from None
 
 
+def write_differential(path, rows, a0):
+    """The differential sweep behind the model's output gain."""
+    with open(path, "w") as handle:
+        handle.write("# generated by python3 scripts/model_bench.py from model_opamp.log "
+                     "(lower gain of the two chopper states)\n")
+        handle.write("differential_v,gain,share\n")
+        for output, gain in sorted(rows.tolist()):
+            handle.write(f"{output:.6g},{gain:.6g},{gain / a0:.6g}\n")
+
+
 def block_runs(header, netlist, folder):
     """Every block figure at the corner, with the run records behind them."""
     folder = Path(folder)
@@ -453,7 +553,9 @@ def block_runs(header, netlist, folder):
     a0 = 10 ** (found["a0_db"] / 20)
     nominal = nominal_point(log)
     low_half, high_half = swing_limits(lower_gain(sweep(log, "cm"), sweep(log, "cm2")))
-    low, high = model_swing(low_half, high_half)
+    differential = lower_differential(sweep(log, "dm"), sweep(log, "dm2"))
+    levels, shares = output_gain_table(differential, a0)
+    write_differential(folder / DIFFERENTIAL_FILE, differential, a0)
 
     # The spectrum of the noisier state stands as the op-amp's noise.
     shutil.copyfile(folder / f"noise_{found['noise_state']}.txt", folder / NOISE_FILE)
@@ -469,8 +571,8 @@ def block_runs(header, netlist, folder):
         "vos": nominal["vod"] / a0 - nominal["vid"],
         "vout_half_low": low_half,
         "vout_half_high": high_half,
-        "vout_low": low,
-        "vout_high": high,
+        "gain_levels": levels,
+        "gain_shares": shares,
         "cmfb_share": cmfb_share(netlist_text, area),
         "noise": (frequency, density),
         "temperature_k": header_temperature(Path(header).read_text(errors="replace")),
@@ -484,8 +586,7 @@ def parameters_from(results):
     params.update({
         "A0": results["a0"],
         "GBW_HZ": results["gbw_hz"],
-        "VOUT_LOW": results["vout_low"],
-        "VOUT_HIGH": results["vout_high"],
+        "OUTPUT_GAIN": model_run.table_text(zip(results["gain_levels"], results["gain_shares"])),
         "VOS": results["vos"],
         "CMFB_SHARE": results["cmfb_share"],
         "READY_EDGES": ready_edges(),
@@ -519,10 +620,14 @@ def tone_record(params, folder, peak):
 
 
 def full_scale(params, folder, measure=tone_record):
-    """Largest differential output (Vrms) at 1 kHz within 1% THD, by
-    bisection on the input level in a bounded count of model runs."""
-    span = params["VOUT_HIGH"] - params["VOUT_LOW"]
-    low, high = 0.25 * span, 2.0 * span
+    """Largest differential output (Vrms) at 1 kHz within 1% THD, with its
+    differential input peak, its THD and the count of model runs.
+
+    The search bisects the input level in a bounded count of runs, from
+    half to twice the nearer end of the output gain table."""
+    levels = [level for level, _ in model_run.table_pairs(params["OUTPUT_GAIN"])]
+    reach = min(-levels[0], levels[-1])
+    low, high = 0.5 * reach, 2.0 * reach
     runs = 0
     thd_low, rms_low = measure(params, folder, low)
     thd_high, _ = measure(params, folder, high)
@@ -537,10 +642,17 @@ def full_scale(params, folder, measure=tone_record):
         thd, rms = measure(params, folder, middle)
         runs += 1
         if thd <= THD_LIMIT_PCT:
-            low, rms_low = middle, rms
+            low, rms_low, thd_low = middle, rms, thd
         else:
             high = middle
-    return rms_low, low, runs
+    return rms_low, low, thd_low, runs
+
+
+def reference_level(params, folder, measure=tone_record):
+    """THD (%) and output (Vrms) at the input that gives 1.0 Vrms through
+    the nominal gain at 1 kHz, as the fullscale deck drives it."""
+    peak = math.sqrt(2) * REFERENCE_VRMS / 10 ** (ladder_design.nominal_gain_db(TONE_HZ) / 20)
+    return measure(params, folder, peak)
 
 
 # ----------------------------------------------------------------------------
@@ -557,33 +669,57 @@ def bench(header, netlist, folder):
 
     off_spot = float(np.interp(SPOT_HZ, frequency, density))
     on_spot = math.sqrt(float(chopped_density(frequency, density, SPOT_HZ)[0]))
-    opamp_power, ktc_power = noise_powers(
-        caps, lambda f: chopped_density(frequency, density, f), results["temperature_k"])
+    floor = white_floor(frequency, density)
+    factors = sampled_factors(caps, results["gbw_hz"])
+    baseband_power, sampled_power, ktc_power = noise_powers(
+        caps, lambda f: chopped_density(frequency, density, f), results["temperature_k"],
+        sampled_densities(factors, floor))
+    opamp_power = baseband_power + sampled_power
     noise_rms = math.sqrt(opamp_power + ktc_power)
 
-    fullscale_vrms, peak, runs = full_scale(params, Path(folder) / "model")
+    model_folder = Path(folder) / "model"
+    fullscale_vrms, peak, fullscale_thd, runs = full_scale(params, model_folder)
+    thd_reference, rms_reference = reference_level(params, model_folder)
+    levels, shares = results["gain_levels"], results["gain_shares"]
     values = {
         "dr_db": 20 * math.log10(fullscale_vrms / noise_rms),
         "chop_gain_db": 20 * math.log10(off_spot / on_spot),
         "a0_db": results["a0_db"],
         "gbw_mhz": results["gbw_hz"] / 1e6,
-        "vout_low_v": results["vout_low"],
-        "vout_high_v": results["vout_high"],
         "vout_half_low_v": results["vout_half_low"],
         "vout_half_high_v": results["vout_half_high"],
+        "gain_table_low_v": levels[0],
+        "gain_table_high_v": levels[-1],
+        "gain_table_low_share": shares[0],
+        "gain_table_high_share": shares[-1],
+    }
+    # The lower share of the two signs, at each reported output
+    for level in REPORT_LEVELS_V:
+        name = f"gain_share_{level:.1f}".replace(".", "v")
+        values[name] = min(share_at(levels, shares, level), share_at(levels, shares, -level))
+    values.update({
         "vos_mv": results["vos"] * 1e3,
         "cmfb_share": results["cmfb_share"],
         "noise_off_1k_nv": off_spot * 1e9,
         "noise_on_1k_nv": on_spot * 1e9,
+        "noise_floor_nv": floor * 1e9,
+        "noise_factor_int1": factors[0],
+        "noise_factor_int2": factors[1],
+        "noise_factor_int3": factors[2],
         "noise_out_uv": noise_rms * 1e6,
         "ktc_uv": math.sqrt(ktc_power) * 1e6,
+        "opamp_baseband_uv": math.sqrt(baseband_power) * 1e6,
+        "opamp_sampled_uv": math.sqrt(sampled_power) * 1e6,
         "opamp_noise_uv": math.sqrt(opamp_power) * 1e6,
         "fullscale_vrms": fullscale_vrms,
-        "fullscale_in_peak_v": peak,
-        "model_runs": runs,
+        "fullscale_in_peak_v": peak / 2,
+        "fullscale_thd_pct": fullscale_thd,
+        "thd_1vrms_pct": thd_reference,
+        "out_1vrms_vrms": rms_reference,
+        "model_runs": runs + 1,
         "caps_cpu_s": results["cpu"]["caps"],
         "opamp_cpu_s": results["cpu"]["opamp"],
-    }
+    })
     for name, value in values.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
@@ -599,7 +735,9 @@ def main():
     except (BenchError, OSError, RuntimeError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    print("The noise figures are an estimate from .noise with chopper folding and kT/C.")
+    print("The noise figures are an estimate from .noise with chopper folding, the wideband "
+          "noise that each phase samples, and kT/C. fullscale_in_peak_v is the peak on either "
+          "input.")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

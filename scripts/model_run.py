@@ -30,6 +30,8 @@ CLOCK_PERIOD_S = 1 / 256e3
 # name: (unit, default). The capacitors are the drawn sizes of the ladder
 # netlist at nominal cap_cmim, and the rest are the architecture's budgets,
 # except VOS, which is a placeholder until a block run supplies it.
+# OUTPUT_GAIN lists differential output (V) and gain as a share of A0 in
+# pairs, and its default holds A0 flat over 0.5 to 2.5 V on each output.
 PARAMETERS = {
     "CI1":         ("F",   5.647865e-12),
     "CI2":         ("F",   9.236272e-12),
@@ -43,13 +45,28 @@ PARAMETERS = {
     "C_33":        ("F",   4.499998e-13),
     "A0":          ("V/V", 3162.3),
     "GBW_HZ":      ("Hz",  5.0e6),
-    "VOUT_LOW":    ("V",   0.5),
-    "VOUT_HIGH":   ("V",   2.5),
+    "OUTPUT_GAIN": ("V, share of A0", "-2.0 1.0 2.0 1.0"),
     "VOS":         ("V",   1.0e-3),
     "CMFB_SHARE":  ("",    0.4),
     "CM_RELEASE":  ("V",   75.0e-3),
     "READY_EDGES": ("",    10),
 }
+
+
+def table_text(pairs):
+    """A table parameter's string from (level, value) pairs."""
+    return " ".join(f"{level:.6g} {value:.6g}" for level, value in pairs)
+
+
+def table_pairs(text):
+    """(level, value) pairs of a table parameter's string."""
+    try:
+        words = [float(word) for word in text.split()]
+    except ValueError:
+        raise ValueError(f"'{text[:60]}' is not a list of numbers") from None
+    if len(words) % 2 or not all(math.isfinite(word) for word in words):
+        raise ValueError(f"'{text[:60]}' is not a list of finite pairs")
+    return list(zip(words[0::2], words[1::2]))
 
 
 def write_parameters(params, folder):
@@ -58,6 +75,9 @@ def write_parameters(params, folder):
     for name, value in params.items():
         if name not in PARAMETERS:
             raise ValueError(f"{name} is not a model parameter")
+        if isinstance(PARAMETERS[name][1], str):
+            entries.append(f'.{name}("{table_text(table_pairs(value))}")')
+            continue
         if name == "READY_EDGES":
             if int(value) != value or value < 3:
                 raise ValueError(f"READY_EDGES = {value} is not an edge count above 2")
@@ -80,10 +100,13 @@ def read_parameters(path):
         entry = entry.strip()
         if not entry:
             continue
-        match = re.fullmatch(r"\.(\w+)\((\S+)\)", entry)
+        match = re.fullmatch(r'\.(\w+)\(("[-+0-9.eE ]*"|[^\s"]+)\)', entry)
         if not match or match.group(1) not in PARAMETERS:
             raise ValueError(f"{path}: '{entry}' is not a model parameter override")
-        params[match.group(1)] = float(match.group(2))
+        name, value = match.groups()
+        if isinstance(PARAMETERS[name][1], str) != value.startswith('"'):
+            raise ValueError(f"{path}: '{entry}' has the wrong kind of value")
+        params[name] = value.strip('"') if value.startswith('"') else float(value)
     return params
 
 
@@ -219,7 +242,7 @@ def _assignment(text):
     name, _, value = text.partition("=")
     if name not in PARAMETERS or not value:
         raise argparse.ArgumentTypeError(f"{text} is not NAME=value with a model parameter")
-    return name, float(value)
+    return name, value if isinstance(PARAMETERS[name][1], str) else float(value)
 
 
 def main(argv=None):

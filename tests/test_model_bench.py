@@ -122,12 +122,98 @@ def test_opamp_factor_at_dc_is_the_branch_sum():
 
 
 def test_noise_powers_add_op_amps_and_ktc():
-    quiet, thermal = model_bench.noise_powers(CAPS, lambda f: np.zeros_like(f), 300)
-    assert quiet == 0
-    loud, same = model_bench.noise_powers(CAPS, lambda f: np.full_like(f, 1e-15), 300)
-    twice, _ = model_bench.noise_powers(CAPS, lambda f: np.full_like(f, 2e-15), 300)
+    quiet, none, thermal = model_bench.noise_powers(CAPS, lambda f: np.zeros_like(f), 300)
+    assert quiet == 0 and none == 0
+    loud, _, same = model_bench.noise_powers(CAPS, lambda f: np.full_like(f, 1e-15), 300)
+    twice, _, _ = model_bench.noise_powers(CAPS, lambda f: np.full_like(f, 2e-15), 300)
     assert same == thermal
     assert twice == pytest.approx(2 * loud)
+
+
+# ----------------------------------------------------------------------------
+# Sampled wideband noise
+# ----------------------------------------------------------------------------
+
+def sampled_white_rise(pole_hz, clock_hz, steps, clocks, seed, band=(20.0, 4000.0), chunk=4096):
+    """In-band density of a unit white noise run through a single pole and
+    sampled once a clock, over the density of the noise itself.
+
+    The noise is simulated on a grid of steps points a clock. Each clock's
+    samples reach the pole's state at the clock's end through fixed weights,
+    so they are summed as one product per chunk of clocks."""
+    rng = np.random.default_rng(seed)
+    step_s = 1 / (clock_hz * steps)
+    decay = math.exp(-2 * math.pi * pole_hz * step_s)
+    weights = ((1 - decay) * decay ** np.arange(steps - 1, -1, -1)).astype(np.float32)
+    drive = np.concatenate([rng.standard_normal((chunk, steps), dtype=np.float32) @ weights
+                            for _ in range(clocks // chunk)]).astype(float)
+    drive *= math.sqrt(1 / (2 * step_s))
+
+    carry = decay ** steps
+    samples = np.empty_like(drive)
+    state = 0.0
+    for index, value in enumerate(drive):
+        state = carry * state + value
+        samples[index] = state
+
+    density = 2 * np.abs(np.fft.rfft(samples)) ** 2 / (len(samples) * clock_hz)
+    frequency = np.fft.rfftfreq(len(samples), 1 / clock_hz)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.mean(density[inside]))
+
+
+def test_sampled_factor_matches_a_sampled_single_pole():
+    # int3 at 8.7 MHz, about 7.3 MHz closed loop. 2^19 clocks hold about
+    # 8,000 bins in band, so the estimate scatters by about 1%.
+    gbw = 8.7e6
+    pole = model_bench.feedback_factors(CAPS)[2] * gbw
+    factor = model_bench.sampled_factors(CAPS, gbw)[2]
+    assert factor == pytest.approx(math.pi * pole / 256e3, rel=1e-12)
+    assert 80 < factor < 100
+    rise = sampled_white_rise(pole, 256e3, 512, 2 ** 19, seed=1)
+    assert rise == pytest.approx(factor, rel=0.05)
+
+
+def test_feedback_factors_are_ci_over_the_junction():
+    beta = model_bench.feedback_factors(CAPS)
+    third = CAPS["ci3"] / (CAPS["ci3"] + CAPS["c_23"] + CAPS["c_33"])
+    assert beta[2] == pytest.approx(third, rel=1e-12)
+    assert np.all((beta > 0.7) & (beta < 0.95))
+
+
+def test_sampled_densities_add_the_images_only():
+    added = model_bench.sampled_densities([1.0, 11.0, 90.0], 20e-9)
+    assert added == pytest.approx([0.0, 10 * 4e-16, 89 * 4e-16], rel=1e-12)
+
+
+def test_estimate_adds_the_sampled_term():
+    # With a white chopped floor, adding factor - 1 times it at every
+    # integrator multiplies the op-amp power by the factor.
+    floor = 20e-9
+    white_floor = lambda f: np.full_like(f, floor ** 2)
+    baseband, none, thermal = model_bench.noise_powers(CAPS, white_floor, 300)
+    assert none == 0
+    opamp, sampled, same = model_bench.noise_powers(
+        CAPS, white_floor, 300, model_bench.sampled_densities([50.0, 50.0, 50.0], floor))
+    assert opamp == baseband and same == thermal
+    assert opamp + sampled == pytest.approx(50 * baseband, rel=1e-9)
+
+
+def test_sampled_term_of_one_integrator():
+    floor = 20e-9
+    zero = lambda f: np.zeros_like(f)
+    _, third, _ = model_bench.noise_powers(CAPS, zero, 300, [0.0, 0.0, floor ** 2])
+    expected = model_bench.output_power(
+        CAPS, lambda f: model_bench.opamp_factors(CAPS, f) * np.array([[0.0], [0.0], [floor ** 2]]))
+    assert third == pytest.approx(expected, rel=1e-12) and third > 0
+
+
+def test_white_floor_is_read_above_the_flicker():
+    # A 1/f corner at 10 kHz leaves 0.3% at 3 MHz, the band's median.
+    density = 20e-9 * np.sqrt(1 + 1e4 / FREQUENCY)
+    assert model_bench.white_floor(FREQUENCY, density) == pytest.approx(20e-9, rel=0.005)
+    with pytest.raises(BenchError, match="white floor"):
+        model_bench.white_floor(np.logspace(0, 5.5, 60), np.full(60, 2e-8))
 
 
 # ----------------------------------------------------------------------------
@@ -196,13 +282,55 @@ def test_swing_limits_need_both_sides():
         model_bench.swing_limits(rows[rows[:, 0] >= 1.6])
 
 
-def test_model_swing_loses_the_share_at_the_measured_levels():
-    low, high = model_bench.model_swing(0.5, 2.8, share=0.5)
-    centre, half = 0.5 * (low + high), 0.5 * (high - low)
-    for level in (0.5, 2.8):
-        x = (level - centre) / half
-        assert (1 - x ** 4) ** 1.25 == pytest.approx(0.5, rel=1e-9)
-    assert low < 0.5 and high > 2.8
+def differential_rows(levels, outputs, gains):
+    """(level, outp, outn, gain) rows about 1.5 V."""
+    outputs = np.asarray(outputs, dtype=float)
+    return np.column_stack([levels, 1.5 + outputs / 2, 1.5 - outputs / 2, gains])
+
+
+def test_lower_differential_keeps_the_smaller_output_and_gain():
+    levels = [-3.0, 0.0, 3.0]
+    first = differential_rows(levels, [-2.9, 0.0, 2.95], [50.0, 9600.0, 40.0])
+    second = differential_rows(levels, [-2.95, 0.0, 2.9], [45.0, 9590.0, 60.0])
+    rows = model_bench.lower_differential(first, second)
+    assert rows[:, 0] == pytest.approx([-2.9, 0.0, 2.9])
+    assert rows[:, 1] == pytest.approx([45.0, 9590.0, 40.0])
+    with pytest.raises(BenchError, match="levels"):
+        model_bench.lower_differential(first, second[:2])
+
+
+def test_output_gain_table_ends_where_the_gain_is_gone():
+    rows = np.array([[-3.29, 0.03], [-3.2899, 0.55], [-3.246, 32.7], [-3.0, 228.0], [-1.0, 8942.0],
+                     [0.0, 9594.0], [1.0, 9204.0], [3.0, 230.0], [3.246, 32.8], [3.289, 0.55],
+                     [3.2898, 0.034]])
+    levels, shares = model_bench.output_gain_table(rows, 9594.0)
+    assert levels == pytest.approx([-3.246, -3.0, -1.0, 0.0, 1.0, 3.0, 3.246])
+    assert shares[3] == pytest.approx(1.0)
+    assert shares[0] == pytest.approx(32.7 / 9594.0)
+
+
+def test_output_gain_table_merges_stalled_points_with_the_lower_gain():
+    rows = np.array([[-2.0, 5000.0], [0.0, 9594.0], [2.0, 6000.0], [2.0004, 5000.0],
+                     [2.5, 2000.0]])
+    levels, shares = model_bench.output_gain_table(rows, 9594.0)
+    assert levels == pytest.approx([-2.0, 0.0, 2.0, 2.5])
+    assert shares[2] == pytest.approx(5000.0 / 9594.0)
+
+
+def test_output_gain_table_checks_its_centre():
+    with pytest.raises(BenchError, match="against A0"):
+        model_bench.output_gain_table(np.array([[-1.0, 900.0], [0.0, 1000.0], [1.0, 900.0]]), 9594.0)
+    with pytest.raises(BenchError, match="near zero"):
+        model_bench.output_gain_table(np.array([[-1.0, 9000.0], [1.0, 9000.0]]), 9594.0)
+    with pytest.raises(BenchError, match="one side"):
+        model_bench.output_gain_table(np.array([[-1.0, 0.5], [0.0, 9594.0], [1.0, 9000.0]]), 9594.0)
+
+
+def test_share_outside_the_table_is_zero():
+    levels, shares = np.array([-3.0, 0.0, 2.5]), np.array([0.1, 1.0, 0.3])
+    assert model_bench.share_at(levels, shares, 1.25) == pytest.approx(0.65)
+    assert model_bench.share_at(levels, shares, 2.6) == 0.0
+    assert model_bench.share_at(levels, shares, -3.0) == pytest.approx(0.1)
 
 
 def test_nominal_point():
@@ -343,27 +471,45 @@ def fake_measure(limit_peak):
     return measure, calls
 
 
+TABLE = {"OUTPUT_GAIN": "-3.2 0.01 0 1 3.3 0.01"}
+
+
 def test_full_scale_bisection():
     measure, calls = fake_measure(2.0)
-    params = {"VOUT_LOW": 0.2, "VOUT_HIGH": 3.1}
-    rms, peak, runs = model_bench.full_scale(params, None, measure)
+    rms, peak, thd, runs = model_bench.full_scale(TABLE, None, measure)
     assert peak <= 2.0 and peak == pytest.approx(2.0, rel=model_bench.LEVEL_TOLERANCE)
+    assert thd == pytest.approx((peak / 2.0) ** 6) and thd <= 1.0
     assert rms == pytest.approx(peak / math.sqrt(2))
     assert runs == len(calls) <= model_bench.SEARCH_RUNS
+
+
+def test_full_scale_bracket_follows_the_table():
+    measure, calls = fake_measure(2.0)
+    model_bench.full_scale(TABLE, None, measure)
+    assert calls[:2] == pytest.approx([1.6, 6.4])
+
+
+def test_reference_level_is_the_fullscale_deck_drive():
+    measure, calls = fake_measure(2.0)
+    thd, rms = model_bench.reference_level(TABLE, None, measure)
+    # The fullscale deck drives each input with 0.712 V for 1.0 Vrms.
+    assert calls == pytest.approx([2 * 0.712], rel=2e-4)
+    assert thd == pytest.approx((calls[0] / 2.0) ** 6)
 
 
 def test_full_scale_outside_the_bracket_fails():
     measure, _ = fake_measure(0.1)
     with pytest.raises(BenchError, match="bracket"):
-        model_bench.full_scale({"VOUT_LOW": 0.2, "VOUT_HIGH": 3.1}, None, measure)
+        model_bench.full_scale(TABLE, None, measure)
 
 
 def test_parameters_cover_the_model():
-    results = {"caps": dict(CAPS), "a0": 9600.0, "gbw_hz": 8.7e6, "vout_low": 0.22,
-               "vout_high": 3.1, "vos": 1e-6, "cmfb_share": 0.5}
+    results = {"caps": dict(CAPS), "a0": 9600.0, "gbw_hz": 8.7e6, "vos": 1e-6, "cmfb_share": 0.5,
+               "gain_levels": np.array([-3.1, 0.0, 3.2]), "gain_shares": np.array([0.02, 1.0, 0.03])}
     params = model_bench.parameters_from(results)
     assert set(params) == set(model_bench.model_run.PARAMETERS)
     assert params["C_IN1"] == CAPS["c_in1"]
+    assert params["OUTPUT_GAIN"] == "-3.1 0.02 0 1 3.2 0.03"
     assert params["READY_EDGES"] == 10
 
 

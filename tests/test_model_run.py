@@ -89,6 +89,25 @@ def test_parameter_file(tmp_path):
     assert model_run.write_parameters({}, tmp_path).read_text() == "\n"
 
 
+def test_table_parameter_round_trip(tmp_path):
+    table = "-2.9 0.0291 -1 0.93 0 1 2.5 0.27"
+    path = model_run.write_parameters({"A0": 9594.0, "OUTPUT_GAIN": table}, tmp_path)
+    assert '.OUTPUT_GAIN("-2.9 0.0291 -1 0.93 0 1 2.5 0.27")' in path.read_text()
+    params = model_run.read_parameters(path)
+    assert params == {"A0": 9594.0, "OUTPUT_GAIN": table}
+    assert model_run.table_pairs(params["OUTPUT_GAIN"])[1] == (-1.0, 0.93)
+
+
+def test_table_parameter_refuses_a_lone_level(tmp_path):
+    with pytest.raises(ValueError, match="pairs"):
+        model_run.write_parameters({"OUTPUT_GAIN": "-2.0 1.0 2.0"}, tmp_path)
+    with pytest.raises(ValueError, match="numbers"):
+        model_run.write_parameters({"OUTPUT_GAIN": "-2.0 1.0 2.0 x"}, tmp_path)
+    (tmp_path / "model_params.svh").write_text('.A0("9594")\n')
+    with pytest.raises(ValueError, match="kind"):
+        model_run.read_parameters(tmp_path / "model_params.svh")
+
+
 def test_parameter_file_refuses_unknown_names(tmp_path):
     with pytest.raises(ValueError):
         model_run.write_parameters({"A1": 1e4}, tmp_path)
@@ -98,10 +117,14 @@ def test_parameter_file_refuses_unknown_names(tmp_path):
 
 def test_defaults_match_the_model_and_the_drawn_caps():
     text = (ROOT / "model/baritone_model.sv").read_text()
-    defaults = dict(re.findall(r"parameter\s+(?:real|int)\s+(\w+)\s*=\s*([-+0-9.eE]+)", text))
+    defaults = dict(re.findall(r"parameter\s+(?:real|int|string)\s+(\w+)\s*=\s*"
+                               r"([-+0-9.eE]+|\"[^\"]*\")", text))
     assert set(defaults) == set(model_run.PARAMETERS)
     for name, (_, value) in model_run.PARAMETERS.items():
-        assert float(defaults[name]) == value, name
+        if isinstance(value, str):
+            assert defaults[name] == f'"{value}"', name
+        else:
+            assert float(defaults[name]) == value, name
     caps = ladder_design.read_caps(ROOT / ladder_design.CAPS_FILE)
     for name, value in caps.items():
         assert model_run.PARAMETERS[name.upper()][1] == pytest.approx(value, rel=1e-6), name
@@ -120,10 +143,28 @@ def test_ideal_model_matches_the_nominal_response(tmp_path):
         assert gain == pytest.approx(ladder_design.nominal_gain_db(frequency), abs=0.05)
 
 
-def test_failed_run_raises(tmp_path):
-    # The release level of the common mode lies outside the output range.
-    with pytest.raises(RuntimeError):
-        model_run.run_tones({"VOUT_HIGH": 1.55}, tmp_path, [(1e3, 0.1)], 20)
+@pytest.mark.parametrize("table", ["2.0 1.0 -2.0 1.0", "-2.0 1.0 2.0 0.0", "0.5 1.0 2.0 1.0"])
+def test_failed_run_raises(tmp_path, table):
+    # Levels that fall, a share at zero and a table that misses zero output
+    with pytest.raises(RuntimeError, match="OUTPUT_GAIN"):
+        model_run.run_tones({"OUTPUT_GAIN": table}, tmp_path, [(1e3, 0.1)], 20)
+
+
+def test_output_stops_at_the_end_of_the_table(tmp_path):
+    record = model_run.run_tones({"OUTPUT_GAIN": "-1.0 1.0 0.8 1.0"}, tmp_path, [(1e3, 2.0)], 600)
+    differential = record["outp"] - record["outn"]
+    assert differential.max() == pytest.approx(0.8, abs=1e-6)
+    assert differential.min() == pytest.approx(-1.0, abs=1e-6)
+    assert model_run.thd_pct(record, 1e3, 1e-3) > 5.0
+
+
+def test_a_flat_share_scales_the_gain(tmp_path):
+    # A share of 0.01 everywhere is an op-amp of a hundredth of A0.
+    params = {"A0": 1e4, "GBW_HZ": 1e12, "VOS": 0.0, "OUTPUT_GAIN": "-3.0 0.01 3.0 0.01"}
+    record = model_run.run_tones(params, tmp_path, [(2e3, 0.5), (8e3, 0.5)], 400)
+    for frequency in (2e3, 8e3):
+        gain = model_run.tone_gain_db(record, frequency, 0.5, 1e-3)
+        assert gain == pytest.approx(finite_gain_db(frequency, 100.0), abs=2e-3)
 
 
 def finite_gain_db(frequency, gain):

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fullscale_check.py  transistor THD at the model's 1% level
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+COMMAND = "python3 scripts/fullscale_check.py (make fullscale-check)"
+CONFIG = "signoff/baritone.toml"
+THD_LIMIT_PCT = 1.0
+
+MODEL_FIGURES = ("fullscale_in_peak_v", "fullscale_vrms", "fullscale_thd_pct", "thd_1vrms_pct")
+TRANSISTOR_FIGURES = ("thd_pct", "fundamental_vrms", "h2_pct", "h3_pct")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading the runs
+# ----------------------------------------------------------------------------
+
+def read_figures(path, wanted):
+    """The wanted 'name = number' figures of a log, every one of them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise CheckError(f"unparsed line '{line.strip()}' in {path}") from None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise CheckError(f"no {', '.join(missing)} in {path}")
+    return found
+
+
+def summary(output, bench):
+    """signoff's first line about the bench, or its last line."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    named = [line for line in lines if line.startswith(f"{bench} ")]
+    return (named or lines or ["signoff printed nothing"])[0]
+
+
+def netlist_note(output):
+    """signoff's note on which blocks ran as schematics, if it gave one."""
+    match = re.search(r"Not a sign-off\. (.*?)(?:; runs in .*)?$", output, re.MULTILINE)
+    return match.group(1).strip().rstrip(".") if match else ""
+
+
+def post_command(config=CONFIG):
+    """The fullscale bench's post script as the configuration runs it."""
+    with open(config, "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for bench in benches:
+        if bench.get("name") == "fullscale" and "post" in bench:
+            return bench["post"]
+    raise CheckError(f"{config} holds no fullscale bench with a post script")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(bench, corner, folder, extra, runner):
+    """One signoff sim of one bench at one corner, its output kept beside
+    its folder."""
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)] + extra
+    result = runner(command, capture_output=True, text=True)
+    output = (result.stdout or "") + (result.stderr or "")
+    (folder.parent / f"{folder.name}.out").write_text(shlex.join(command) + "\n" + output)
+    return output
+
+
+def model_level(corner, out, runner=subprocess.run):
+    folder = Path(out) / f"model_{corner}"
+    output = simulate("model", corner, folder, [], runner)
+    try:
+        return read_figures(folder / "spec" / "model" / corner / "command.log", MODEL_FIGURES)
+    except CheckError as error:
+        raise CheckError(f"model bench at {corner}: {summary(output, 'model')} ({error})") from None
+
+
+def transistor_thd(corner, amplitude, out, runner=subprocess.run):
+    """The post script's figures of the fullscale deck at one amplitude, and
+    signoff's note on the netlists."""
+    folder = Path(out) / f"fullscale_{corner}"
+    output = simulate("fullscale", corner, folder, ["--at", f"amplitude={amplitude}"], runner)
+    logs = sorted((folder / "spec" / "fullscale").glob(f"{corner}*/post.log"))
+    if len(logs) != 1:
+        raise CheckError(f"fullscale at {corner}: {summary(output, 'fullscale')} "
+                         f"({len(logs)} post script logs)")
+    try:
+        return read_figures(logs[0], TRANSISTOR_FIGURES), netlist_note(output)
+    except CheckError as error:
+        raise CheckError(f"fullscale at {corner}: {summary(output, 'fullscale')} ({error})") from None
+
+
+def amplitude_text(peak):
+    """The deck's amplitude, rounded down to the millivolt so that the
+    transistors never run above the model's level."""
+    if not (math.isfinite(peak) and peak > 0):
+        raise CheckError(f"input peak of {peak} V")
+    return f"{math.floor(peak * 1000 + 1e-9) / 1000:.3f}"
+
+
+def check(corners, out, jobs, runner=subprocess.run):
+    """Per corner, the model's figures, the amplitude and the transistor
+    figures, or the error that stopped it."""
+    results = {corner: {} for corner in corners}
+
+    def model(corner):
+        try:
+            results[corner]["model"] = model_level(corner, out, runner)
+            results[corner]["amplitude"] = amplitude_text(results[corner]["model"]["fullscale_in_peak_v"])
+        except CheckError as error:
+            results[corner]["error"] = str(error)
+
+    def transistors(corner):
+        if "error" in results[corner]:
+            return
+        try:
+            results[corner]["transistors"], results[corner]["netlists"] = transistor_thd(
+                corner, results[corner]["amplitude"], out, runner)
+        except CheckError as error:
+            results[corner]["error"] = str(error)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(model, corners))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(transistors, corners))
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def verdict(result):
+    if "error" in result:
+        return "run failed"
+    if result["transistors"]["thd_pct"] > THD_LIMIT_PCT:
+        return f"above {THD_LIMIT_PCT:g}% THD"
+    return "confirmed"
+
+
+def render(results, run, post):
+    """The record in reStructuredText, failures included."""
+    lines = [f".. generated by {COMMAND}, do not edit", "",
+             "==========================", "Full scale on transistors", "==========================", "",
+             "The model bench searches the model's full scale at each corner, the",
+             "largest 1 kHz output within 1% THD (harmonics 2 to 10). The fullscale deck",
+             "then runs on transistors with the same input, and its post script reads the",
+             f"THD as the sign-off configuration sets it ({post}).",
+             f"Every figure below comes from {run}. The model figures come from the model",
+             "with its parameters from block runs at the corner, and the transistor",
+             "figures from the whole filter as signoff simulates it.", "",
+             "The table gives both results at each corner. The input peak is the",
+             "amplitude of the tone on either input, as the deck's amplitude parameter",
+             "takes it.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Input peak (V)", "     - Model output (Vrms)",
+             "     - Model THD (%)", "     - Model THD at 1.0 Vrms (%)",
+             "     - Transistor output (Vrms)", "     - Transistor THD (%)",
+             "     - Transistor H2 (%)", "     - Transistor H3 (%)", "     - Result"]
+    for corner, result in results.items():
+        model = result.get("model", {})
+        transistors = result.get("transistors", {})
+        cells = [result.get("amplitude", "none"),
+                 f"{model['fullscale_vrms']:.4g}" if model else "none",
+                 f"{model['fullscale_thd_pct']:.4g}" if model else "none",
+                 f"{model['thd_1vrms_pct']:.4g}" if model else "none"]
+        cells += [f"{transistors[name]:.4g}" if transistors else "none"
+                  for name in ("fundamental_vrms", "thd_pct", "h2_pct", "h3_pct")]
+        lines += [f"   * - {corner}"] + [f"     - {cell}" for cell in cells + [verdict(result)]]
+    notes = sorted({result["netlists"] for result in results.values() if result.get("netlists")})
+    if notes:
+        lines += ["", "signoff's note on the netlists of the transistor runs: " + " / ".join(notes) + "."]
+    failures = [(corner, result["error"]) for corner, result in results.items() if "error" in result]
+    if failures:
+        lines += ["", "The runs below failed, and their logs are in build/fullscale_check.", ""]
+        lines += [f"- {corner}: {error}" for corner, error in failures]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main(argv=None, runner=subprocess.run):
+    parser = argparse.ArgumentParser(description="fullscale deck at the model's 1% level")
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--out", required=True, help="folder for the signoff runs")
+    parser.add_argument("--doc", required=True, help="reStructuredText record to write")
+    parser.add_argument("--run", required=True, help="name of the run for the record")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff runs at once")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    post = post_command()
+    results = check(args.corner, Path(args.out), args.jobs, runner)
+    Path(args.doc).write_text(render(results, args.run, post))
+    failed = [corner for corner, result in results.items() if verdict(result) != "confirmed"]
+    for corner, result in results.items():
+        print(f"{corner}: {verdict(result)}{': ' + result['error'] if 'error' in result else ''}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -353,14 +353,23 @@ yet and stand as listed.
      - none yet
    * - F6
      - The noise estimate leaves out the sampled wideband op-amp noise.
-     - open
-     - Not built yet.
-     - none yet
+     - fixed
+     - Each integrator adds the op-amp's white floor (median from 1 to
+       10 MHz) times pi beta GBW / fs less the share already in band,
+       with beta from its drawn capacitors and GBW from the block run
+       (doc/failures/model_sampled_noise.rst).
+     - model bench, test_model_bench.py (a seeded single pole sampled at
+       256 kHz against the factor)
    * - F7
      - The full scale comes from output levels that nothing measured.
-     - open
-     - Not built yet.
-     - none yet
+     - partly fixed
+     - The model's output follows the op-amp's gain against differential
+       output from a sweep of int3's op-amp in place, and stops with no
+       gain past the last measured level
+       (doc/failures/model_output_limit.rst). The transistor runs at the
+       model's 1% level are built as make fullscale-check and have not run.
+     - model bench, make fullscale-check (its record, doc/fullscale_check.rst,
+       is written when it runs)
    * - F8
      - Some benches drive or load blocks ideally.
      - partly fixed

@@ -41,9 +41,12 @@ def read_figures(path, wanted):
         if not match or match.group(1) not in wanted:
             continue
         try:
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise CheckError(f"unparsed line '{line.strip()}' in {path}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{match.group(1)} is {value} in {path}")
+        found[match.group(1)] = value
     missing = [name for name in wanted if name not in found]
     if missing:
         raise CheckError(f"no {', '.join(missing)} in {path}")
@@ -51,7 +54,7 @@ def read_figures(path, wanted):
 
 
 def summary(output, bench):
-    """signoff's first line about the bench, or its last line."""
+    """signoff's first line about the bench, or else its first line."""
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     named = [line for line in lines if line.startswith(f"{bench} ")]
     return (named or lines or ["signoff printed nothing"])[0]
@@ -98,19 +101,37 @@ def model_level(corner, out, runner=subprocess.run):
         raise CheckError(f"model bench at {corner}: {summary(output, 'model')} ({error})") from None
 
 
+def deck_amplitude(path):
+    """The amplitude that ngspice takes from a deck, its last definition."""
+    values = re.findall(r"(?im)^\.param\s+amplitude\s*=\s*(\S+)", Path(path).read_text(errors="replace"))
+    if not values:
+        raise CheckError(f"{path} defines no amplitude")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise CheckError(f"unparsed amplitude '{values[-1]}' in {path}") from None
+
+
 def transistor_thd(corner, amplitude, out, runner=subprocess.run):
     """The post script's figures of the fullscale deck at one amplitude, and
     signoff's note on the netlists."""
     folder = Path(out) / f"fullscale_{corner}"
     output = simulate("fullscale", corner, folder, ["--at", f"amplitude={amplitude}"], runner)
-    logs = sorted((folder / "spec" / "fullscale").glob(f"{corner}*/post.log"))
-    if len(logs) != 1:
-        raise CheckError(f"fullscale at {corner}: {summary(output, 'fullscale')} "
-                         f"({len(logs)} post script logs)")
+    failed = f"fullscale at {corner}: {summary(output, 'fullscale')}"
+    runs = sorted((folder / "spec" / "fullscale").glob(f"{corner}*"))
+    if len(runs) != 1:
+        raise CheckError(f"{failed} ({len(runs)} run folders)")
+
+    # signoff writes the --at value after the deck's own .param, and ngspice
+    # takes the last definition. The run's deck is read back, because the
+    # deck's 0.712 V would otherwise pass unseen.
     try:
-        return read_figures(logs[0], TRANSISTOR_FIGURES), netlist_note(output)
+        used = deck_amplitude(runs[0] / "run.sp")
+        if abs(used - float(amplitude)) > 1e-9:
+            raise CheckError(f"the deck ran at an amplitude of {used} V, not {amplitude} V")
+        return read_figures(runs[0] / "post.log", TRANSISTOR_FIGURES), netlist_note(output)
     except CheckError as error:
-        raise CheckError(f"fullscale at {corner}: {summary(output, 'fullscale')} ({error})") from None
+        raise CheckError(f"{failed} ({error})") from None
 
 
 def amplitude_text(peak):

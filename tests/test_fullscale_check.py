@@ -26,10 +26,11 @@ class FakeSignoff:
     """Stands in for signoff sim: writes the files that a run leaves, from
     the figures given, or fails the runs named in failures."""
 
-    def __init__(self, model=MODEL, transistors=TRANSISTORS, failures=()):
+    def __init__(self, model=MODEL, transistors=TRANSISTORS, failures=(), parameter_last=True):
         self.model = model
         self.transistors = transistors
         self.failures = set(failures)
+        self.parameter_last = parameter_last
         self.commands = []
 
     def __call__(self, command, capture_output, text):
@@ -52,6 +53,11 @@ class FakeSignoff:
             amplitude = command[command.index("--at") + 1].partition("=")[2]
             run = folder / "spec" / "fullscale" / f"{corner}_amplitude_{amplitude}"
             run.mkdir(parents=True)
+            deck = [f".param amplitude={amplitude}", ".param amplitude = 0.712",
+                    "Vtonep srcp common sin(0 {amplitude} 1k)"]
+            if self.parameter_last:
+                deck.append(f".param amplitude={amplitude}")
+            (run / "run.sp").write_text("* fullscale\n" + "\n".join(deck) + "\n.end\n")
             lines = [f"{name} = {value:.6g}" for name, value in self.transistors[corner].items()]
             (run / "post.log").write_text("\n".join(lines) + "\n")
         return subprocess.CompletedProcess(command, 0, f"{bench} {corner}: done\n"
@@ -120,6 +126,13 @@ def test_a_failed_model_run_skips_its_transistor_run(tmp_path):
     assert "no fullscale_in_peak_v, fullscale_thd_pct, thd_1vrms_pct" in record
 
 
+def test_an_amplitude_that_did_not_reach_the_deck_fails(tmp_path):
+    code, record = run_check(tmp_path, FakeSignoff(parameter_last=False))
+    assert code == 1
+    assert table_row(record, "tt")[-1] == "run failed"
+    assert "the deck ran at an amplitude of 0.712 V, not 1.681 V" in record
+
+
 def test_transistor_thd_above_one_percent_fails(tmp_path):
     transistors = dict(TRANSISTORS, tt=dict(TRANSISTORS["tt"], thd_pct=1.4))
     code, record = run_check(tmp_path, FakeSignoff(transistors=transistors))
@@ -141,6 +154,9 @@ def test_read_figures(tmp_path):
         fullscale_check.read_figures(log, ["thd_pct", "h3_pct"])
     log.write_text("thd_pct = 0.03x\n")
     with pytest.raises(CheckError, match="unparsed"):
+        fullscale_check.read_figures(log, ["thd_pct"])
+    log.write_text("thd_pct = nan\n")
+    with pytest.raises(CheckError, match="nan"):
         fullscale_check.read_figures(log, ["thd_pct"])
     with pytest.raises(CheckError, match="no "):
         fullscale_check.read_figures(tmp_path / "missing.log", ["thd_pct"])

@@ -196,7 +196,7 @@ that covers it.
    * - D3
      - The outputs fall towards ground when the bias starts.
      - fixed
-     - The driver clamp acts in PD only, and from pda to CLK edge 3 a hold
+     - The driver clamp acts in PD only, and from pda to CLK edge 4 a hold
        line from ctrl ties each driver gate to the stage-1 common mode, so
        sources and drivers start together. The lowest output reads 1.14 to
        1.22 V over the three corners with the extracted op-amp and CMFB
@@ -422,7 +422,7 @@ The changes of the plan that followed the review above were read once more.
    * - G2
      - The driver clamp also turns off stage 1 and the replica.
      - fixed
-     - The VSS clamp acts on PDH alone, and from pda until CLK edge 3 the
+     - The VSS clamp acts on PDH alone, and from pda until CLK edge 4 the
        hold line from ctrl ties each driver gate to CMS through M26 and M27.
      - wakeup bench, rows wake_out_low and wake_cm_at_reset; logic bench
    * - G3

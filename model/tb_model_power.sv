@@ -120,8 +120,8 @@ module power_monitor #(
         end else if (awake) begin
             edges++;
             #(SETTLE);
-            if (hold !== (edges < 3))
-                fail("hold not high up to the third edge and low after it");
+            if (hold !== (edges < 4))
+                fail("hold not high up to the fourth edge and low after it");
             if (ready !== 1'b0 && ready !== 1'b1)
                 fail("READY unknown");
             else if (edges < READY_EDGES && ready !== 1'b0)

@@ -17,7 +17,7 @@ module baritone_ctrl #(
 );
 
     localparam int RELEASE_EDGES = 2;
-    localparam int HOLD_EDGES    = 3;
+    localparam int HOLD_EDGES    = 4;
     localparam int RESET_EDGES   = 4;
     localparam int COUNT_TOP     = READY_EDGES - RELEASE_EDGES;
     localparam int COUNT_WIDTH   = $clog2(COUNT_TOP + 1);
@@ -47,7 +47,8 @@ module baritone_ctrl #(
     // Edge counter after pda release
     // count holds the CLK rising edges since PD fell, less RELEASE_EDGES.
     // hold ties the op-amp driver gates to their stage-1 common mode from
-    // pda until the first gated edge, one period ahead of the rst release.
+    // pda until rst falls. Released one edge earlier, each op-amp amplified
+    // its own offset into the reset switches for a period.
     assign count_next = (count == COUNT_TOP[COUNT_WIDTH-1:0]) ? count : count + 1'b1;
 
     always_ff @(posedge clk_gated or posedge pda)

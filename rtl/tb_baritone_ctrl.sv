@@ -94,7 +94,7 @@ module tb_baritone_ctrl;
             expect_bit("clk_gated in PD", clk_gated, 1'b0);
         end else begin
             expect_bit("pda",   pda,   edges < 2);
-            expect_bit("hold",  hold,  edges < 3);
+            expect_bit("hold",  hold,  edges < 4);
             expect_bit("rst",   rst,   edges < 4);
             expect_bit("ready", ready, edges >= READY_EDGES);
             expect_bit("chop",  chop,  falls[0]);
@@ -119,14 +119,14 @@ module tb_baritone_ctrl;
         if (armed && !pd && edges < 3)    fail("chop moves before the gated clock starts");
     end
 
-    // hold rises only with PD and falls only on the third CLK rising edge.
+    // hold rises only with PD and falls only on the fourth CLK rising edge.
     always @(hold) begin
         if (armed && $realtime > 0.0) begin
             checks++;
             if (hold === 1'b1 && $realtime != last_pd_rise)
                 fail("hold rises away from PD rising");
-            if (hold === 1'b0 && (pd || edges != 3 || $realtime != last_clk_edge || clk !== 1'b1))
-                fail("hold falls away from the third CLK rising edge");
+            if (hold === 1'b0 && (pd || edges != 4 || $realtime != last_clk_edge || clk !== 1'b1))
+                fail("hold falls away from the fourth CLK rising edge");
             if (hold !== 1'b0 && hold !== 1'b1)
                 fail("hold unknown");
         end

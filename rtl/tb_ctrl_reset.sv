@@ -69,16 +69,16 @@ module tb_ctrl_reset;
     end
 
     // Release order
-    // hold must fall exactly one CLK period after pda and one before rst,
-    // and never be low while pda is high.
+    // hold and rst must fall together, two CLK periods after pda, and hold
+    // must never be low while pda is high.
     always @(negedge pda) if (armed) pda_fall = $realtime;
 
     always @(negedge hold) begin
         if (armed) begin
             hold_fall = $realtime;
             checks++;
-            if (pda !== 1'b0 || hold_fall - pda_fall != PERIOD)
-                fail("hold does not fall one period after pda");
+            if (pda !== 1'b0 || hold_fall - pda_fall != 2 * PERIOD)
+                fail("hold does not fall two periods after pda");
         end
     end
 
@@ -86,8 +86,8 @@ module tb_ctrl_reset;
         if (armed) begin
             releases++;
             checks++;
-            if (hold !== 1'b0 || $realtime - hold_fall != PERIOD)
-                fail("rst does not fall one period after hold");
+            if ($realtime - pda_fall != 2 * PERIOD)
+                fail("rst does not fall with hold, two periods after pda");
         end
     end
 

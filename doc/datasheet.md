@@ -100,7 +100,7 @@ The wake-up figures below come from the wakeup bench (active for 40 us, 20 us in
 | Lowest output after PD release | 1.18 V | 1.14 V | 1.22 V | at least 0.5 V |
 | Highest output after PD release | 1.77 V | 1.76 V | 1.78 V | at most 2.5 V |
 
-From the release of the bias until CLK edge 3 a hold line ties each stage-2 driver gate to the stage-1 common mode, so the drivers mirror the stage-1 loads while the sources, the VCMB replica and the CMFB settle, and the reset switches hold the outputs near VCM. The output common mode is back within 10 mV of VCM well ahead of READY at every corner.
+From the release of the bias until CLK edge 4, where the reset switches open, a hold line ties each stage-2 driver gate to the stage-1 common mode, so the drivers mirror the stage-1 loads while the sources, the VCMB replica and the CMFB settle, and the reset switches hold the outputs near VCM. The output common mode is back within 10 mV of VCM well ahead of READY at every corner.
 
 ## 6. Typical curves
 

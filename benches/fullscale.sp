@@ -25,7 +25,9 @@ set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
-tran 100n 1.504m uic
+* The record ends just past 290 clock periods, and the post script fits the
+* ladder's decaying modes over the window from period 34 to 290.
+tran 100n 1.134m uic
 wrdata fullscale.txt v(outp) v(outn)
 .endc
 .end

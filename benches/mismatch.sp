@@ -12,11 +12,10 @@
 * Each tone window is 64 periods (five periods of 20 kHz) and starts with its
 * tone at zero phase, so the tone stops at a zero crossing as well. The VDD
 * tone starts while the outputs still settle from power-up, and the post script
-* fits that trend along with the tone. The offset window follows once the DC
-* path has settled.
-.param vdd_start    = {20*period}
-.param gnd_start    = {84*period}
-.param offset_start = {148*period}
+* fits that trend along with the tone and takes the offset from the same
+* window. The record ends with the ground window.
+.param vdd_start    = {12*period}
+.param gnd_start    = {76*period}
 .param tone_length  = {64*period}
 .param tone         = 50m
 
@@ -36,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
-tran 100n 0.704m uic
+tran 100n 0.547m uic
 wrdata mismatch.txt v(outp) v(outn)
 .endc
 .end

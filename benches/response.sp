@@ -29,9 +29,9 @@ set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
-* The record ends just past 200 clock periods, and the post script fits the
-* ladder's decaying modes over the window from period 72 to 200.
-tran 100n 0.782m uic
+* The record ends just past 160 clock periods, and the post script fits the
+* ladder's decaying modes over the window from period 32 to 160.
+tran 100n 0.626m uic
 wrdata response.txt v(srcp) v(srcn) v(outp) v(outn)
 .endc
 .end

@@ -14,7 +14,9 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import fullscale_post  # noqa: E402
 import ladder_design  # noqa: E402
+import ladder_modes  # noqa: E402
 import model_bench  # noqa: E402
 import waveform  # noqa: E402
 
@@ -23,10 +25,12 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.4)
 DPI = 100
 
-# The fullscale deck releases PD at 5 us and its post script reads 0.5 to 1.5 ms.
-FULLSCALE_WINDOW = (0.5e-3, 1.5e-3)
-WAKEUP_RELEASE_S = 65e-6
 CLOCK_HZ = 256e3
+
+# The fullscale post script reads clock periods 34 to 290, less the fitted
+# decaying modes of the ladder.
+FULLSCALE_WINDOW = (34 / CLOCK_HZ, 290 / CLOCK_HZ)
+WAKEUP_RELEASE_S = 65e-6
 
 
 # ----------------------------------------------------------------------------
@@ -110,8 +114,9 @@ def spectrum_db(record_path):
     columns = waveform.read_wrdata(record_path, ["v(outp)", "v(outn)"])
     difference = columns["v(outp)"] - columns["v(outn)"]
     start, stop = FULLSCALE_WINDOW
-    points = 8192
-    bins = waveform.spectrum_bins(columns["time"], difference, 1e3, start, stop, points)
+    poles = ladder_modes.ladder_poles(ladder_design.ROOT / ladder_design.CAPS_FILE)
+    samples, _ = fullscale_post.settled_samples(columns["time"], difference, 1e3, CLOCK_HZ, start, stop, poles)
+    bins = np.abs(np.fft.rfft(samples)) / len(samples) * 2
     frequency = np.arange(len(bins)) / (stop - start)
     tone = bins[round((stop - start) * 1e3)]
     return frequency, 20 * np.log10(np.maximum(bins, 1e-12) / tone)

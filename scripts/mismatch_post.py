@@ -10,94 +10,122 @@ from pathlib import Path
 import numpy as np
 
 import waveform
-from response_post import ladder_poles, mode_columns, tone_fit
+from ladder_modes import CHOPPER_PERIODS, block_fit, check_spreads, ladder_poles, pole_spread
 
-
-# The chopper flips every clock period, so the output's waveform repeats over
-# two clock periods, and the trend is fitted with a free waveform of that span.
-CHOPPER_PERIODS = 2
 POINTS_PER_PERIOD = 64
 
-
-def trend_fit(values, poles):
-    """Fit of the constant and the decaying ladder modes, each times a free
-    waveform of one chopper period, to uniform samples over whole chopper
-    periods. Returns the coefficients (a row per term, a column per sampling
-    phase) and what the fit leaves."""
-    span = CHOPPER_PERIODS * POINTS_PER_PERIOD
-    if len(values) % span:
-        raise waveform.MeasurementError("the window is not a whole number of chopper periods")
-    blocks = np.reshape(values, (-1, span))
-    elapsed = CHOPPER_PERIODS * np.arange(len(blocks))
-    basis = np.column_stack([np.ones(len(blocks))] + mode_columns(poles, elapsed))
-    coefficients, *_ = np.linalg.lstsq(basis, blocks, rcond=None)
-    return coefficients, (blocks - basis @ coefficients).ravel()
+# Largest change of a figure when the poles move in the fit's check
+PSRR_SPREAD_BOUND_DB = 1.0
+OFFSET_SPREAD_BOUND_PCT = 5.0
 
 
-def offset_mv(time, difference, clock, start, periods, poles=()):
-    """Mean output over whole chopper periods, or with poles, the level that
-    the fitted ladder modes settle to."""
-    if periods % CHOPPER_PERIODS:
-        raise waveform.MeasurementError(f"the offset window holds {periods} clock periods, not an even number")
-    if not len(poles):
-        means = waveform.period_means(time, difference, 1.0 / clock, start, periods)
-        return 1e3 * abs(means.mean())
-    samples = waveform.uniform(time, difference, start, start + periods / clock, POINTS_PER_PERIOD * periods)
-    coefficients, _ = trend_fit(samples, poles)
-    return 1e3 * abs(coefficients[0].mean())
+# ----------------------------------------------------------------------------
+# Window fit
+# ----------------------------------------------------------------------------
 
+def supply_fit(time, difference, tone, clock, windows, poles=()):
+    """Tone in each window, settled level, and the rms residual in each window.
 
-def rejection_db(time, difference, tone, amplitude, start, stop, poles=(), clock=256e3):
-    """Supply tone over its trace at the output, in dB.
-
-    With poles, the ladder's decaying modes are fitted along with the tone, so
-    the ringing from power-up and the tail of the previous tone stay out of
-    the tone's bin. The trend is projected out of the samples and the tone's
-    columns alike, which gives the joint least-squares fit.
+    One fit spans the first window's start to the last one's end. It takes a
+    constant, the ladder's decaying modes and each window's tone, with a
+    coefficient of its own per sampling phase of the chopper period, so the
+    power-up ringing, the tones' onsets and tails and the chopper ripple stay
+    out of the tones and the level. The level is averaged over both chopper
+    states. Windows are (start, clock periods).
     """
-    cycles = waveform.whole_periods(tone, start, stop)
-    periods = waveform.whole_periods(clock, start, stop)
-    points = POINTS_PER_PERIOD * periods
-    samples = waveform.uniform(time, difference, start, stop, points)
-    if not len(poles):
-        (response,), _ = tone_fit(samples, [cycles], [])
-        return waveform.db(amplitude / abs(response))
+    origin = windows[0][0]
+    end = windows[-1][0] + windows[-1][1] / clock
+    for (start, periods), (after, _) in zip(windows, windows[1:]):
+        if after < start + (periods - 1e-6) / clock:
+            raise waveform.MeasurementError(f"the window at {after:g} s opens before the one at {start:g} s ends")
+    total = waveform.whole_periods(clock, origin, end)
+    tones = []
+    for start, periods in windows:
+        first = (start - origin) * clock
+        if periods % CHOPPER_PERIODS or abs(first - round(first)) > 1e-6 or round(first) % CHOPPER_PERIODS:
+            raise waveform.MeasurementError(f"the window at {start:g} s of {periods} clock periods "
+                                            "does not hold a whole number of chopper periods")
+        cycles = waveform.whole_periods(tone, start, start + periods / clock)
+        tones.append((round(first) // CHOPPER_PERIODS, periods // CHOPPER_PERIODS, cycles, (1,)))
+    if total % CHOPPER_PERIODS:
+        raise waveform.MeasurementError(f"the windows span {total} clock periods, not an even number")
 
-    angle = 2 * np.pi * cycles * np.arange(points) / points
-    columns = [trend_fit(column, poles)[1] for column in (np.cos(angle), np.sin(angle))]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), trend_fit(samples, poles)[1], rcond=None)
-    return waveform.db(amplitude / np.hypot(*solution))
+    samples = waveform.uniform(time, difference, origin, end, POINTS_PER_PERIOD * total)
+    fit = block_fit(samples, POINTS_PER_PERIOD, poles, tones)
+    residuals = [float(np.sqrt(np.mean(fit["residual"][first:first + blocks] ** 2)))
+                 for first, blocks, _, _ in tones]
+    return {"tones": [found[0] for found in fit["amplitudes"]], "level": fit["level"], "residuals": residuals}
+
+
+def rejection_db(response, amplitude):
+    """Supply tone over its trace at the output, in dB."""
+    return waveform.db(amplitude / abs(response))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def fitted_figures(time, difference, vdd_start, gnd_start, periods, poles, tone=20e3, amplitude=0.05, clock=256e3):
+    """Figures at the nominal poles, their spreads over the shifted poles,
+    and the residual of each window. Each window holds periods clock
+    periods."""
+    vdd_window, gnd_window = (vdd_start, periods), (gnd_start, periods)
+
+    # Each tone comes from its own window's fit, whose free modes also take up
+    # the previous tone's tail. The offset comes from one fit over both
+    # windows, because the VDD window alone left it several microvolts off
+    # under the power-up ringing.
+    def measure(moved):
+        vdd, gnd, both = (supply_fit(time, difference, tone, clock, windows, moved)
+                          for windows in ([vdd_window], [gnd_window], [vdd_window, gnd_window]))
+        return {"offset_mv": 1e3 * abs(both["level"]),
+                "psrr_vdd_db": rejection_db(vdd["tones"][0], amplitude),
+                "psrr_gnd_db": rejection_db(gnd["tones"][0], amplitude),
+                "vdd_residual": vdd["residuals"][0],
+                "gnd_residual": gnd["residuals"][0]}
+
+    nominal, spread = pole_spread(measure, poles)
+    return {
+        "offset_mv": nominal["offset_mv"],
+        "psrr_vdd_db": nominal["psrr_vdd_db"],
+        "psrr_gnd_db": nominal["psrr_gnd_db"],
+        "offset_fit_spread_pct": 100 * spread["offset_mv"] / nominal["offset_mv"],
+        "psrr_vdd_fit_spread_db": spread["psrr_vdd_db"],
+        "psrr_gnd_fit_spread_db": spread["psrr_gnd_db"],
+        "vdd_fit_residual_uv": 1e6 * nominal["vdd_residual"],
+        "gnd_fit_residual_uv": 1e6 * nominal["gnd_residual"],
+    }
+
+
+def check(result):
+    check_spreads([
+        ("offset_mv", result["offset_fit_spread_pct"], OFFSET_SPREAD_BOUND_PCT, "%"),
+        ("psrr_vdd_db", result["psrr_vdd_fit_spread_db"], PSRR_SPREAD_BOUND_DB, "dB"),
+        ("psrr_gnd_db", result["psrr_gnd_fit_spread_db"], PSRR_SPREAD_BOUND_DB, "dB"),
+    ])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "mismatch.txt")
     parser.add_argument("--clock", type=float, default=256e3)
-    parser.add_argument("--offset-start", type=float, required=True)
-    parser.add_argument("--offset-periods", type=int, required=True)
     parser.add_argument("--tone", type=float, default=20e3)
     parser.add_argument("--amplitude", type=float, default=0.05)
     parser.add_argument("--vdd-start", type=float, required=True)
-    parser.add_argument("--gnd-start", type=float, required=True)
+    parser.add_argument("--gnd-start", type=float, required=True, help="at or after the end of the VDD window")
     parser.add_argument("--tone-periods", type=int, required=True)
     parser.add_argument("--caps", default="spice/ladder_caps.spice")
-    parser.add_argument("--no-modes", action="store_true", help="no trend fit: plain tone bins and offset mean")
     arguments = parser.parse_args()
 
     record = waveform.read_wrdata(arguments.record, ["v(outp)", "v(outn)"])
-    time, difference = record["time"], record["v(outp)"] - record["v(outn)"]
-    length = arguments.tone_periods / arguments.tone
-    waveform.whole_periods(arguments.clock, 0, length)
-    poles = () if arguments.no_modes else ladder_poles(arguments.caps, clock=arguments.clock)
-    rejection = {}
-    for name, start in (("vdd", arguments.vdd_start), ("gnd", arguments.gnd_start)):
-        rejection[name] = rejection_db(time, difference, arguments.tone, arguments.amplitude,
-                                       start, start + length, poles, arguments.clock)
-    waveform.report({
-        "offset_mv": offset_mv(time, difference, arguments.clock, arguments.offset_start, arguments.offset_periods, poles),
-        "psrr_vdd_db": rejection["vdd"],
-        "psrr_gnd_db": rejection["gnd"],
-    })
+    difference = record["v(outp)"] - record["v(outn)"]
+    periods = waveform.whole_periods(arguments.clock, 0, arguments.tone_periods / arguments.tone)
+    poles = ladder_poles(arguments.caps, clock=arguments.clock)
+    result = fitted_figures(record["time"], difference, arguments.vdd_start, arguments.gnd_start, periods, poles,
+                            arguments.tone, arguments.amplitude, arguments.clock)
+    waveform.report(result)
+    check(result)
 
 
 if __name__ == "__main__":

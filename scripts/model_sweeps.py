@@ -111,7 +111,8 @@ def render_spectrum(figures, run):
         return lines + [f"The fullscale record at tt ({run}) gave no figures: {figures['error']}."]
     lines += [f"The fullscale bench at tt ({run}, transistors, schematic blocks with the",
               "extracted core) is the longest transistor record: a 1 kHz tone at 1.0 Vrms",
-              "differential, read over 0.5 to 1.5 ms. Its spectrum is plotted in the",
+              "differential, read over clock periods 34 to 290 (0.13 to 1.13 ms) less the",
+              "fitted decaying modes of the ladder. Its spectrum is plotted in the",
               "datasheet, and its figures are below.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - Value"]

@@ -11,9 +11,10 @@ import model_run
 from spice_run import BenchError, figures, run, signoff_run
 
 DECK = "benches/response.sp"
-POST = ["python3", "scripts/response_post.py", "--start", "281.25e-6", "--stop", "781.25e-6"]
+POST = ["python3", "scripts/response_post.py", "--start", "125e-6", "--stop", "625e-6"]
 POST_FIGURES = ["gain_2k_db", "gain_8k_db", "nominal_2k_db", "gain_2k_err_db",
-                "atten_8k_db", "fit_residual_uv"]
+                "atten_8k_db", "gain_2k_fit_spread_db", "atten_8k_fit_spread_db",
+                "fit_residual_uv"]
 
 # Each tone is 0.212 V on either input, as in the transistor deck.
 TONES = [(2e3, 0.424), (8e3, 0.424)]
@@ -36,7 +37,9 @@ def transistor_figures(header, netlist, folder, variables):
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     (folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
-        raise BenchError(f"response_post.py exited with {post.returncode}, see post.log")
+        reasons = [line for line in post.stdout.split("\n") if line.startswith("Error:")]
+        raise BenchError(f"response_post.py exited with {post.returncode}, see post.log"
+                         + "".join(f"\n{line}" for line in reasons))
     return figures(post.stdout, POST_FIGURES)
 
 
@@ -76,6 +79,9 @@ def main():
             print(f"{name} = {value:.6g}")
         error = abs(model["model_gain_2k_db"] - transistor["gain_2k_db"])
         print(f"model_err_db = {error:.6g}")
+
+        # The model figure has no fit, so its spread is the transistor gain's.
+        print(f"model_err_fit_spread_db = {transistor['gain_2k_fit_spread_db']:.6g}")
     except (BenchError, OSError) as error:
         print(f"response_bench: {error}", file=sys.stderr)
         return 1

@@ -11,49 +11,15 @@ import numpy as np
 
 import ladder_design
 import waveform
+from ladder_modes import check_spreads, ladder_poles, mode_columns, pole_spread
+
+# Largest change of either figure when the poles move in the fit's check
+SPREAD_BOUND_DB = 0.01
 
 
 # ----------------------------------------------------------------------------
-# Natural modes of the nominal ladder
+# Tone fit
 # ----------------------------------------------------------------------------
-
-def ladder_poles(caps_path, order=ladder_design.ORDER, clock=ladder_design.CLOCK_HZ):
-    """Poles in z of the ideal ladder with the drawn capacitors.
-
-    The output transfer function N(w)/D(w), w = 1/z, is fitted to the ladder
-    equations at a few frequencies with D monic of the ladder's order, which
-    is exact for exact data.
-    """
-    coefficients = ladder_design.coefficients_from_caps(ladder_design.read_caps(caps_path))
-    frequency = np.linspace(0.0, 0.45, 4 * (order + 1)) * clock
-    gain = ladder_design.node_gains(coefficients, frequency, clock)[2]
-    w = np.exp(-2j * np.pi * frequency / clock)
-    powers = np.vander(w, order + 1, increasing=True)
-    matrix = np.hstack([powers, -gain[:, None] * powers[:, :order]])
-    target = gain * w ** order
-    solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
-                                   np.concatenate([target.real, target.imag]), rcond=None)
-    if np.max(np.abs(matrix @ solution - target)) > 1e-9 * np.max(np.abs(target)):
-        raise waveform.MeasurementError(f"{caps_path}: the ladder response is not of order {order}")
-    denominator = np.concatenate([solution[order + 1:], [1.0]])
-    return 1.0 / np.roots(denominator[::-1])
-
-
-def mode_columns(poles, periods):
-    """Real basis of the decaying modes z**periods, time in clock periods.
-
-    A conjugate pair gives two columns, a real pole one.
-    """
-    columns = []
-    for pole in poles:
-        if pole.imag < -1e-12:
-            continue
-        term = np.exp(np.log(complex(pole)) * periods)
-        columns.append(term.real)
-        if pole.imag > 1e-12:
-            columns.append(term.imag)
-    return columns
-
 
 def tone_fit(values, cycles, extra_columns):
     """Complex amplitude (peak) of each tone, fitted jointly with extra columns.
@@ -106,6 +72,37 @@ def gains(record, clock, tones, start, stop, sample_phase, poles=()):
     return result
 
 
+def fitted_figures(record, start, stop, poles, nominal_2k, phase=0.4, clock=256e3):
+    """Figures at the nominal poles, their spreads over the shifted poles,
+    and the residual of the nominal fit."""
+    def measure(moved):
+        measured = gains(record, clock, (2e3, 8e3), start, stop, phase, moved)
+        return {"gain_2k_db": measured[2e3],
+                "gain_8k_db": measured[8e3],
+                "gain_2k_err_db": measured[2e3] - nominal_2k,
+                "atten_8k_db": measured[2e3] - measured[8e3],
+                "residual": measured["residual"]}
+
+    nominal, spread = pole_spread(measure, poles)
+    return {
+        "gain_2k_db": nominal["gain_2k_db"],
+        "gain_8k_db": nominal["gain_8k_db"],
+        "nominal_2k_db": nominal_2k,
+        "gain_2k_err_db": nominal["gain_2k_err_db"],
+        "atten_8k_db": nominal["atten_8k_db"],
+        "gain_2k_fit_spread_db": spread["gain_2k_err_db"],
+        "atten_8k_fit_spread_db": spread["atten_8k_db"],
+        "fit_residual_uv": 1e6 * nominal["residual"],
+    }
+
+
+def check(result):
+    check_spreads([
+        ("gain_2k_err_db", result["gain_2k_fit_spread_db"], SPREAD_BOUND_DB, "dB"),
+        ("atten_8k_db", result["atten_8k_fit_spread_db"], SPREAD_BOUND_DB, "dB"),
+    ])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "response.txt")
@@ -114,21 +111,14 @@ def main():
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--phase", type=float, default=0.4, help="sampling instant as a share of the clock period after CLK rises")
-    parser.add_argument("--no-modes", action="store_true", help="take the tones alone, for a window after full settling")
     arguments = parser.parse_args()
 
     record = waveform.read_wrdata(arguments.record, ["v(srcp)", "v(srcn)", "v(outp)", "v(outn)"])
-    poles = () if arguments.no_modes else ladder_poles(arguments.caps, clock=arguments.clock)
-    measured = gains(record, arguments.clock, (2e3, 8e3), arguments.start, arguments.stop, arguments.phase, poles)
+    poles = ladder_poles(arguments.caps, clock=arguments.clock)
     nominal_2k = ladder_design.nominal_gain_db(2e3, arguments.caps)
-    waveform.report({
-        "gain_2k_db": measured[2e3],
-        "gain_8k_db": measured[8e3],
-        "nominal_2k_db": nominal_2k,
-        "gain_2k_err_db": measured[2e3] - nominal_2k,
-        "atten_8k_db": measured[2e3] - measured[8e3],
-        "fit_residual_uv": 1e6 * measured["residual"],
-    })
+    result = fitted_figures(record, arguments.start, arguments.stop, poles, nominal_2k, arguments.phase, arguments.clock)
+    waveform.report(result)
+    check(result)
 
 
 if __name__ == "__main__":

@@ -102,38 +102,60 @@ def test_chopper_ripple_is_a_spur_not_distortion():
 # ----------------------------------------------------------------------------
 
 def chopped_offset(time, offset, ripple):
-    state = np.floor(time / PERIOD) % 2
+    state = np.floor(time / PERIOD + 1e-9) % 2
     return offset + ripple * (2 * state - 1)
 
 
+def offset_mv(time, difference, start, periods):
+    fit = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(start, periods)])
+    return 1e3 * abs(fit["level"])
+
+
 def test_offset_averages_out_the_chopper_ripple():
-    time = fine_time(40 * PERIOD)
+    time = fine_time(80 * PERIOD)
     difference = chopped_offset(time, 2e-3, 10e-3)
-    assert mismatch_post.offset_mv(time, difference, CLOCK, 4 * PERIOD, 32) == pytest.approx(2.0, abs=1e-3)
+    assert offset_mv(time, difference, 4 * PERIOD, 64) == pytest.approx(2.0, abs=1e-3)
 
 
 def test_offset_is_a_magnitude():
-    time = fine_time(40 * PERIOD)
+    time = fine_time(80 * PERIOD)
     difference = chopped_offset(time, -2.5e-3, 10e-3)
-    assert mismatch_post.offset_mv(time, difference, CLOCK, 4 * PERIOD, 32) == pytest.approx(2.5, abs=1e-3)
+    assert offset_mv(time, difference, 4 * PERIOD, 64) == pytest.approx(2.5, abs=1e-3)
 
 
-def test_offset_window_must_be_even():
-    time = fine_time(40 * PERIOD)
-    with pytest.raises(waveform.MeasurementError, match="not an even number"):
-        mismatch_post.offset_mv(time, chopped_offset(time, 0, 1e-3), CLOCK, 4 * PERIOD, 31)
+def test_offset_under_the_supply_tone_is_the_mean():
+    time = fine_time(80 * PERIOD)
+    difference = chopped_offset(time, 0.7e-3, 10e-3) + 0.3e-3 * np.sin(2 * np.pi * 20e3 * time + 1.0)
+    assert offset_mv(time, difference, 4 * PERIOD, 64) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_window_must_be_even():
+    time = fine_time(80 * PERIOD)
+    with pytest.raises(waveform.MeasurementError, match="whole number of chopper periods"):
+        offset_mv(time, chopped_offset(time, 0, 1e-3), 4 * PERIOD, 63)
+
+
+def test_window_must_hold_whole_tone_periods():
+    time = fine_time(80 * PERIOD)
+    with pytest.raises(waveform.MeasurementError, match="whole number"):
+        offset_mv(time, chopped_offset(time, 0, 1e-3), 4 * PERIOD, 62)
 
 
 @pytest.mark.parametrize("first, second", [(0.5e-3, 0.05e-3), (0.05e-3, 0.5e-3)])
 def test_rejection_reads_each_window(first, second):
     time = fine_time(128 * PERIOD)
-    length = 64 * PERIOD
     tone = lambda t, level: level * np.sin(2 * np.pi * 20e3 * t)
-    difference = np.where(time < length, tone(time, first), tone(time, second))
-    vdd = mismatch_post.rejection_db(time, difference, 20e3, 0.05, 0.0, length)
-    gnd = mismatch_post.rejection_db(time, difference, 20e3, 0.05, length, 2 * length)
+    difference = np.where(time < 64 * PERIOD, tone(time, first), tone(time, second))
+    fit = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(0.0, 64), (64 * PERIOD, 64)])
+    vdd, gnd = (mismatch_post.rejection_db(response, 0.05) for response in fit["tones"])
     assert vdd == pytest.approx(20 * math.log10(0.05 / first), abs=0.01)
     assert gnd == pytest.approx(20 * math.log10(0.05 / second), abs=0.01)
+
+
+def test_windows_must_not_overlap():
+    time = fine_time(128 * PERIOD)
+    with pytest.raises(waveform.MeasurementError, match="opens before"):
+        mismatch_post.supply_fit(time, np.zeros_like(time), 20e3, CLOCK, [(0.0, 64), (62 * PERIOD, 64)])
 
 
 # ----------------------------------------------------------------------------

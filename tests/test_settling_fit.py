@@ -13,10 +13,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import fullscale_post
 import ladder_design
+import ladder_modes
 import mismatch_post
+import model_run
 import response_bench
 import response_post
+import waveform
 from signals import CLOCK, fine_time, write_record
 
 PERIOD = 1.0 / CLOCK
@@ -129,13 +133,17 @@ def settling_supply_record(level, hold_phase):
     return time, trend + tone
 
 
+def psrr_db(time, difference, start, poles=()):
+    fit = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(start, 64)], poles)
+    return mismatch_post.rejection_db(fit["tones"][0], 0.05)
+
+
 @pytest.mark.parametrize("hold_phase", [0.0, 0.37, 0.8])
 def test_rejection_fit_removes_the_settling_trend(hold_phase):
     time, difference = settling_supply_record(5e-6, hold_phase)
     poles = response_post.ladder_poles(CAPS)
-    start, stop = 20 * PERIOD, 84 * PERIOD
-    fitted = mismatch_post.rejection_db(time, difference, 20e3, 0.05, start, stop, poles)
-    plain = mismatch_post.rejection_db(time, difference, 20e3, 0.05, start, stop)
+    fitted = psrr_db(time, difference, 20 * PERIOD, poles)
+    plain = psrr_db(time, difference, 20 * PERIOD)
     assert fitted == pytest.approx(20 * math.log10(0.05 / 5e-6), abs=1e-6)
     assert abs(plain - fitted) > 1
 
@@ -144,9 +152,7 @@ def test_rejection_fit_equals_the_plain_tone_once_settled():
     time = fine_time(70 * PERIOD)
     difference = 1e-3 + 20e-6 * np.sin(2 * np.pi * 20e3 * time + 0.4)
     poles = response_post.ladder_poles(CAPS)
-    fitted = mismatch_post.rejection_db(time, difference, 20e3, 0.05, 0, 64 * PERIOD, poles)
-    plain = mismatch_post.rejection_db(time, difference, 20e3, 0.05, 0, 64 * PERIOD)
-    assert fitted == pytest.approx(plain, abs=1e-6)
+    assert psrr_db(time, difference, 0, poles) == pytest.approx(psrr_db(time, difference, 0), abs=1e-6)
 
 
 def test_fitted_offset_is_the_settled_level():
@@ -155,15 +161,50 @@ def test_fitted_offset_is_the_settled_level():
     pair = poles[np.argmax(poles.imag)]
     index = np.floor(time / PERIOD + 1e-9)
     ringing = 1e-3 * np.real(pair ** index * (1 - 0.5j))
-    difference = -0.2e-3 + ringing + 1.2e-3 * (-1.0) ** index
-    fitted = mismatch_post.offset_mv(time, difference, CLOCK, 2 * PERIOD, 32, poles)
-    plain = mismatch_post.offset_mv(time, difference, CLOCK, 2 * PERIOD, 32)
-    assert fitted == pytest.approx(0.2, abs=1e-6)
-    assert abs(plain - fitted) > 0.1
+    tone = 30e-6 * np.sin(2 * np.pi * 20e3 * (time - 2 * PERIOD))
+    difference = -0.2e-3 + ringing + 1.2e-3 * (-1.0) ** index + tone
+    fitted = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(2 * PERIOD, 64)], poles)
+    plain = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(2 * PERIOD, 64)])
+    assert fitted["level"] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert abs(fitted["tones"][0]) == pytest.approx(30e-6, rel=1e-6)
+    assert abs(plain["level"] - fitted["level"]) > 0.05e-3
 
 
 # ----------------------------------------------------------------------------
-# Transistor records at tt
+# Full scale
+# ----------------------------------------------------------------------------
+
+def model_fullscale(folder, periods):
+    """Model record at the fullscale deck's amplitude, each line held from the
+    CLK rise before it (the model's clock rises at half periods), at 64 points
+    a period."""
+    text = (ROOT / "benches/fullscale.sp").read_text()
+    amplitude = float(re.search(r"^\.param\s+amplitude\s*=\s*(\S+)", text, re.MULTILINE).group(1))
+    record = model_run.run_tones({}, folder, [(1e3, 2 * amplitude)], periods)
+    difference = record["outp"] - record["outn"]
+    time = np.arange(64 * periods) * PERIOD / 64
+    line = np.clip(np.floor(time / PERIOD - 0.5 + 1e-9).astype(int), 0, periods - 1)
+    return time, difference[line]
+
+
+def test_model_record_reads_its_settled_thd_from_the_bench_window(tmp_path):
+    _, options = post_command("fullscale")
+    time, held = model_fullscale(tmp_path, 1280)
+    poles = response_post.ladder_poles(CAPS)
+
+    def window(start, poles=()):
+        return fullscale_post.distortion(time, held, 1e3, CLOCK, start, start + 256 * PERIOD, poles)
+
+    nominal, spread = ladder_modes.pole_spread(lambda moved: window(options["start"], moved), poles)
+    settled = window(1024 * PERIOD)["thd_pct"]
+    assert nominal["thd_pct"] == pytest.approx(settled, abs=0.001)
+    assert spread["thd_pct"] < fullscale_post.THD_SPREAD_BOUND_PCT
+    assert window(128 * PERIOD)["thd_pct"] > 0.02
+    assert window(options["start"])["thd_pct"] > 0.5
+
+
+# ----------------------------------------------------------------------------
+# Schematic records at tt
 # ----------------------------------------------------------------------------
 
 def held_response_case():
@@ -197,11 +238,11 @@ def mismatch_case():
 def test_fitted_offset_of_a_ringing_window_matches_the_late_mean():
     time, difference = mismatch_case()
     poles = response_post.ladder_poles(CAPS)
-    early = mismatch_post.offset_mv(time, difference, CLOCK, 102 * PERIOD, 32, poles)
-    early_plain = mismatch_post.offset_mv(time, difference, CLOCK, 102 * PERIOD, 32)
-    late_plain = mismatch_post.offset_mv(time, difference, CLOCK, 228 * PERIOD, 32)
-    assert early == pytest.approx(late_plain, abs=0.02)
-    assert early_plain - late_plain > 1
+    early = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(70 * PERIOD, 64)], poles)
+    early_plain = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(70 * PERIOD, 64)])
+    late_plain = difference[(time >= 228 * PERIOD) & (time < 260 * PERIOD)].mean()
+    assert 1e3 * early["level"] == pytest.approx(1e3 * late_plain, abs=0.02)
+    assert 1e3 * abs(early_plain["level"] - late_plain) > 1
 
 
 @pytest.mark.parametrize("level", [2e-6, 50e-6])
@@ -212,11 +253,78 @@ def test_tone_added_to_the_power_up_ringing_is_recovered(level):
     held = np.floor(time / PERIOD + 1e-9) * PERIOD
     inside = (held >= start) & (held < stop)
     tone = np.where(inside, level * np.sin(2 * np.pi * 20e3 * (held - start)), 0.0)
-    exact = mismatch_post.rejection_db(time, tone, 20e3, 0.05, start, stop)
-    fitted = mismatch_post.rejection_db(time, difference + tone, 20e3, 0.05, start, stop, poles)
-    plain = mismatch_post.rejection_db(time, difference + tone, 20e3, 0.05, start, stop)
+    exact = psrr_db(time, tone, start)
+    fitted = psrr_db(time, difference + tone, start, poles)
+    plain = psrr_db(time, difference + tone, start)
     assert fitted == pytest.approx(exact, abs=0.2)
     assert abs(plain - exact) > 10
+
+
+# ----------------------------------------------------------------------------
+# Extracted-core records at tt
+# ----------------------------------------------------------------------------
+
+def case_values(name):
+    lines = [line for line in (CASES / name).read_text().split("\n") if line and not line.startswith("#")]
+    return np.array([float(line.split(",")[-1]) for line in lines[1:]])
+
+
+def mismatch_record(lead, sample):
+    output = case_values(f"mismatch_tt_lead{lead}_sample{sample}.csv")
+    return np.arange(len(output)) * PERIOD / 16, output
+
+
+def quiet_level(time, difference, start, periods):
+    """Settled level of a stretch without tones, from a fit of the constant
+    and the plain ladder modes at each sampling phase. With the ringing down
+    to about a millivolt the modes' first-order terms are not needed, and in
+    so short a stretch they would take up part of the level."""
+    poles = response_post.ladder_poles(CAPS)
+    samples = waveform.uniform(time, difference, start, start + periods * PERIOD, 64 * periods)
+    blocks = samples.reshape(-1, 128)
+    elapsed = 2 * np.arange(len(blocks))
+    real, pair = poles[np.argmin(np.abs(poles.imag))].real, poles[np.argmax(poles.imag)]
+    basis = np.column_stack([np.ones(len(blocks)), real ** elapsed, (pair ** elapsed).real, (pair ** elapsed).imag])
+    coefficients, *_ = np.linalg.lstsq(basis, blocks, rcond=None)
+    return coefficients[0].mean()
+
+
+def mismatch_figures(lead, sample):
+    time, difference = mismatch_record(lead, sample)
+    poles = response_post.ladder_poles(CAPS)
+    return mismatch_post.fitted_figures(time, difference, lead * PERIOD, (lead + 64) * PERIOD, 64, poles)
+
+
+@pytest.mark.parametrize("sample", [1, 2])
+def test_mismatch_lead_in_passes_the_check_and_agrees_with_later_windows(sample):
+    lead = deck_periods("mismatch", "vdd_start")
+    figures = mismatch_figures(lead, sample)
+    mismatch_post.check(figures)
+
+    # the quiet stretch after the ground window, and the record whose tones start at period 20
+    time, difference = mismatch_record(12, sample)
+    quiet = 1e3 * abs(quiet_level(time, difference, 140 * PERIOD, 32))
+    later = mismatch_figures(20, sample)
+    assert figures["offset_mv"] == pytest.approx(quiet, rel=mismatch_post.OFFSET_SPREAD_BOUND_PCT / 100)
+    for name in ("psrr_vdd_db", "psrr_gnd_db"):
+        assert figures[name] == pytest.approx(later[name], abs=mismatch_post.PSRR_SPREAD_BOUND_DB)
+
+
+@pytest.mark.parametrize("sample", [1, 2])
+def test_quiet_stretches_of_both_records_agree(sample):
+    levels = []
+    for lead in (12, 20):
+        time, difference = mismatch_record(lead, sample)
+        levels.append(quiet_level(time, difference, (lead + 128) * PERIOD, 32))
+    assert levels[0] == pytest.approx(levels[1], abs=1e-6)
+
+
+def test_offset_from_the_vdd_window_alone_misses_the_quiet_level():
+    time, difference = mismatch_record(12, 1)
+    poles = response_post.ladder_poles(CAPS)
+    alone = mismatch_post.supply_fit(time, difference, 20e3, CLOCK, [(12 * PERIOD, 64)], poles)
+    quiet = quiet_level(time, difference, 140 * PERIOD, 32)
+    assert abs(alone["level"] - quiet) > 0.05 * abs(quiet)
 
 
 # ----------------------------------------------------------------------------
@@ -247,42 +355,112 @@ def deck_periods(bench, name):
     return int(re.search(rf"^\.param\s+{name}\s*=\s*{{(\d+)\*period}}", text, re.MULTILINE).group(1))
 
 
-def run_post(command, record):
+def run_post(command, record, passes=True):
     done = subprocess.run(command + ["--record", str(record)], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in done.stdout.split("\n") if " = " in line)}
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in done.stdout.split("\n") if " = " in line)}
+    return figures, done.stdout
 
 
 def test_response_entry_reads_a_ladder_record(tmp_path):
     command, options = post_command("response")
     assert options["stop"] - options["start"] == pytest.approx(128 * PERIOD)
-    assert deck_stop("response") >= options["stop"]
-    record = ladder_record(drawn(), periods=202)
+    assert options["stop"] <= deck_stop("response") < options["stop"] + PERIOD
+    record = ladder_record(drawn(), periods=math.ceil(deck_stop("response") / PERIOD))
     write_record(tmp_path / "response.txt", record)
-    figures = run_post(command, tmp_path / "response.txt")
+    figures, _ = run_post(command, tmp_path / "response.txt")
     assert figures["gain_2k_err_db"] == pytest.approx(0, abs=1e-4)
     assert figures["atten_8k_db"] == pytest.approx(-np.diff(nominal_db(drawn()))[0], abs=1e-4)
+    assert figures["gain_2k_fit_spread_db"] < 0.01
+    assert figures["atten_8k_fit_spread_db"] < 0.01
 
 
 def test_mismatch_entry_matches_the_deck_and_reads_a_record(tmp_path):
     command, options = post_command("mismatch")
-    for option, name in (("vdd-start", "vdd_start"), ("gnd-start", "gnd_start"), ("offset-start", "offset_start")):
-        assert options[option] == pytest.approx(deck_periods("mismatch", name) * PERIOD)
-    assert deck_stop("mismatch") >= options["offset-start"] + options["offset-periods"] * PERIOD
+    length = options["tone-periods"] / 20e3
+    assert length == pytest.approx(64 * PERIOD)
+    assert options["vdd-start"] == pytest.approx(deck_periods("mismatch", "vdd_start") * PERIOD)
+    assert options["gnd-start"] == pytest.approx(deck_periods("mismatch", "gnd_start") * PERIOD)
+    assert options["gnd-start"] == pytest.approx(options["vdd-start"] + length)
+    assert options["gnd-start"] + length <= deck_stop("mismatch") < options["gnd-start"] + length + PERIOD
 
     time = fine_time(deck_stop("mismatch"))
     poles = response_post.ladder_poles(CAPS)
     pair = poles[np.argmax(poles.imag)]
     index = np.floor(time / PERIOD + 1e-9)
-    difference = 0.2e-3 + 50e-3 * np.real(pair ** index * (1 - 0.5j)) + 1.2e-3 * (-1.0) ** index
-    length = options["tone-periods"] / 20e3
+    difference = 0.2e-3 + 1e-3 * np.real(pair ** index * (1 - 0.5j)) + 1.2e-3 * (-1.0) ** index
     for start, level in ((options["vdd-start"], 20e-6), (options["gnd-start"], 2e-6)):
         inside = (time >= start) & (time < start + length)
         difference += np.where(inside, level * np.sin(2 * np.pi * 20e3 * (time - start)), 0.0)
     write_record(tmp_path / "mismatch.txt", {"time": time, "v(outp)": 1.5 + difference / 2,
                                              "v(outn)": 1.5 - difference / 2})
-    figures = run_post(command, tmp_path / "mismatch.txt")
+    figures, _ = run_post(command, tmp_path / "mismatch.txt")
     assert figures["offset_mv"] == pytest.approx(0.2, abs=1e-4)
     assert figures["psrr_vdd_db"] == pytest.approx(20 * math.log10(0.05 / 20e-6), abs=0.01)
     assert figures["psrr_gnd_db"] == pytest.approx(20 * math.log10(0.05 / 2e-6), abs=0.01)
+
+
+def test_fullscale_entry_matches_the_deck_and_reads_a_record(tmp_path):
+    command, options = post_command("fullscale")
+    assert options["stop"] - options["start"] == pytest.approx(256 * PERIOD)
+    assert options["stop"] <= deck_stop("fullscale") < options["stop"] + PERIOD
+
+    time = fine_time(deck_stop("fullscale"))
+    poles = response_post.ladder_poles(CAPS)
+    pair = poles[np.argmax(poles.imag)]
+    index = np.floor(time / PERIOD + 1e-9)
+    tone = np.sqrt(2) * np.sin(2 * np.pi * 1e3 * index * PERIOD)
+    third = 1e-4 * np.sqrt(2) * np.sin(2 * np.pi * 3e3 * index * PERIOD)
+    difference = tone + third + 20e-3 * np.real(pair ** index * (1 - 0.5j))
+    write_record(tmp_path / "fullscale.txt", {"time": time, "v(outp)": 1.5 + difference / 2,
+                                              "v(outn)": 1.5 - difference / 2})
+    figures, _ = run_post(command, tmp_path / "fullscale.txt")
+    assert figures["thd_pct"] == pytest.approx(0.01, abs=5e-4)
+    assert figures["fundamental_vrms"] == pytest.approx(1.0, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Pole check
+# ----------------------------------------------------------------------------
+
+def off_nominal_ringing(time, amplitude, shift=0.01):
+    """Power-up ringing of the ladder with every pole moved to z**(1 + shift)."""
+    poles = ladder_modes.shifted_poles(response_post.ladder_poles(CAPS), shift)
+    real, pair = poles[np.argmin(np.abs(poles.imag))].real, poles[np.argmax(poles.imag)]
+    index = np.floor(time / PERIOD + 1e-9)
+    return amplitude * (0.3 * real ** index + np.real(pair ** index * (-0.2 - 1j)))
+
+
+def test_shifted_poles_scale_decay_and_frequency_together():
+    poles = response_post.ladder_poles(CAPS)
+    moved = ladder_modes.shifted_poles(poles, 0.005)
+    assert np.log(np.abs(moved)) == pytest.approx(1.005 * np.log(np.abs(poles)), rel=1e-12)
+    assert np.angle(moved) == pytest.approx(1.005 * np.angle(poles), rel=1e-12)
+
+
+def test_mismatch_post_fails_with_poles_off_by_one_percent(tmp_path):
+    command, options = post_command("mismatch")
+    length = options["tone-periods"] / 20e3
+    time = fine_time(options["gnd-start"] + length)
+    index = np.floor(time / PERIOD + 1e-9)
+
+    # about ten times the power-up ringing of the recorded samples, over an offset of 10 uV
+    difference = 10e-6 + off_nominal_ringing(time, 1.0) + 1e-3 * (-1.0) ** index
+    for start, level in ((options["vdd-start"], 20e-6), (options["gnd-start"], 2e-6)):
+        inside = (time >= start) & (time < start + length)
+        difference += np.where(inside, level * np.sin(2 * np.pi * 20e3 * (time - start)), 0.0)
+    write_record(tmp_path / "mismatch.txt", {"time": time, "v(outp)": 1.5 + difference / 2,
+                                             "v(outn)": 1.5 - difference / 2})
+    figures, output = run_post(command, tmp_path / "mismatch.txt", passes=False)
+    assert "offset_mv moves by" in output
+    assert "psrr" not in output.split("Error:")[1]
+    assert abs(figures["offset_mv"] - 0.01) > 0.05 * 0.01
+
+
+def test_check_names_the_figure_its_spread_and_its_bound():
+    with pytest.raises(waveform.MeasurementError, match="psrr_gnd_db moves by 1.2 dB against a bound of 1 dB"):
+        ladder_modes.check_spreads([("psrr_vdd_db", 0.3, 1.0, "dB"), ("psrr_gnd_db", 1.2, 1.0, "dB")])
+    with pytest.raises(waveform.MeasurementError, match="offset_mv"):
+        ladder_modes.check_spreads([("offset_mv", float("nan"), 5.0, "%")])
+    ladder_modes.check_spreads([("gain_2k_err_db", 0.01, 0.01, "dB")])

@@ -31,11 +31,6 @@ Vsrcn      srcn       0         1.5
 .save v(outp) v(outn)
 
 .control
-* chgtol=1e-13 raises the charge floor of the step control from 1e-14 C;
-* on 24 clock periods at tt it cut the run from 227 s to 120 s and moved
-* the differential output by 6e-5 of its value (see the note on the cost
-* of a clock period).
-option chgtol=1e-13
 set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,

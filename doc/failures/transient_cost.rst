@@ -30,10 +30,7 @@ Every simulation sets the ngspice variable ``xtrtol`` to 7, which restores the
 default tolerance with the bridges present. On the same 40 us record at tt
 (scratch copies of the response deck, schematic) the
 timepoints fell from 10,450 to 5,700, and the differential output at five
-sampling instants moved by less than 0.02 uV. Raising chgtol to 1e-13 C for
-every bench halved the timepoints once more, but the supply bench then stopped
-with "timestep too small" in the mapped logic, so the sign-off settings keep
-chgtol at its default; the response, fullscale and mismatch decks raise it in
-their own control blocks (see the note on the CPU cost of a whole-filter clock
-period). The cost of a clock period in the signed-off runs is given in the
-README.
+sampling instants moved by less than 0.02 uV. Raising chgtol to 1e-13 C halved
+the timepoints once more, but the supply bench then stopped with "timestep too
+small" in the mapped logic, so chgtol stays at its default. The cost of a clock
+period in the signed-off runs is given in the README.

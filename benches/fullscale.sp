@@ -20,6 +20,11 @@ Vtonen     srcn       common    sin(0 {-amplitude} 1k)
 
 .save v(outp) v(outn)
 
+* KLU solves the same equations as Sparse at about an eighth less CPU a
+* clock period of the whole filter (see the note on the CPU cost of a
+* whole-filter clock period). The decks of ctrl alone stay on Sparse.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,6 +33,7 @@ set wr_vecnames
 * The record ends just past 290 clock periods, and the post script fits the
 * ladder's decaying modes over the window from period 34 to 290.
 tran 100n 1.134m uic
+rusage all
 wrdata fullscale.txt v(outp) v(outn)
 .endc
 .end

@@ -24,14 +24,19 @@ Vn8k       srcn       tonen     sin(0 -0.212 8k)
 
 .save v(srcp) v(srcn) v(outp) v(outn)
 
+* KLU solves the same equations as Sparse at about an eighth less CPU a
+* clock period of the whole filter (see the note on the CPU cost of a
+* whole-filter clock period). The decks of ctrl alone stay on Sparse.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
-* The record ends just past 160 clock periods, and the post script fits the
-* ladder's decaying modes over the window from period 32 to 160.
-tran 100n 0.626m uic
+* The record ends just past 140 clock periods, and the post script fits the
+* ladder's decaying modes over the window from period 12 to 140.
+tran 100n 0.547m uic
 wrdata response.txt v(srcp) v(srcn) v(outp) v(outn)
 .endc
 .end

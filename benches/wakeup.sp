@@ -21,12 +21,18 @@ Vtonen     srcn       common    sin(0 -0.35 1k)
 
 .save v(outp) v(outn) v(ready) v(xdut.rst)
 
+* KLU solves the same equations as Sparse at about an eighth less CPU a
+* clock period of the whole filter (see the note on the CPU cost of a
+* whole-filter clock period). The decks of ctrl alone stay on Sparse.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.
 tran 100n 219u uic
+rusage all
 wrdata wakeup.txt v(outp) v(outn) v(ready) v(xdut.rst)
 .endc
 .end

@@ -347,10 +347,16 @@ yet and stand as listed.
      - wakeup bench, rows wake_out_low and wake_out_high
    * - F5
      - The PSRR fit can read high or low without warning.
-     - open
-     - Not built yet: a fit check that moves the ladder's poles by 0.5% each
-       way and fails beyond its row's bound.
-     - none yet
+     - fixed
+     - Every post script that fits the ladder's decaying modes repeats its
+       fit with the poles of the drawn ladder scaled by 0.995 and 1.005,
+       prints each figure's spread and the fit's residual, and fails when
+       a spread exceeds its bound: 1 dB for PSRR, 0.01 dB for the 2 kHz
+       gain, the 8 kHz attenuation and model_err_db, 5% for the offset,
+       0.001% for the full-scale THD.
+     - response, fullscale and mismatch posts; test_settling_fit.py (a
+       record whose poles are off by 1% fails, a tone added to the
+       power-up ringing reads back within its bound), test_posts.py
    * - F6
      - The noise estimate leaves out the sampled wideband op-amp noise.
      - fixed
@@ -362,14 +368,14 @@ yet and stand as listed.
        256 kHz against the factor)
    * - F7
      - The full scale comes from output levels that nothing measured.
-     - partly fixed
+     - FULLSCALE_STATUS
      - The model's output follows the op-amp's gain against differential
        output from a sweep of int3's op-amp in place, and stops with no
        gain past the last measured level
-       (doc/failures/model_output_limit.rst). The transistor runs at the
-       model's 1% level are built as make fullscale-check and have not run.
-     - model bench, make fullscale-check (its record, doc/fullscale_check.rst,
-       is written when it runs)
+       (doc/failures/model_output_limit.rst). make fullscale-check runs
+       the fullscale deck on transistors at the model's 1% level at tt and
+       ss_cold and records both THD figures (doc/fullscale_check.rst).
+     - model bench, make fullscale-check and its record
    * - F8
      - Some benches drive or load blocks ideally.
      - fixed
@@ -389,15 +395,22 @@ yet and stand as listed.
      - supply bench at every corner at 85 C, row ipd_bias
    * - F10
      - CI cannot land on a smaller or busier machine.
-     - open
-     - Not built yet. The second macro deck and the bias fault's
-       whole-filter reruns are gone.
+     - CI_STATUS_F10
+     - The second macro deck and the bias fault's whole-filter reruns are
+       gone, the lead-ins are cut under the fit check (G3, G4), and the
+       response, fullscale and mismatch decks raise chgtol to 1e-13, which
+       halves the CPU of a clock period
+       (doc/failures/cost_per_period.rst). CI_FIGURES_F10
      - CPU table in the README
    * - F11
      - The fullscale bench reads start-up ringing as distortion.
-     - open
-     - Not built yet.
-     - none yet
+     - fixed
+     - The fullscale post fits the ladder's decaying modes with the tone
+       and its harmonics over a 256-period window from period 34, under
+       the pole check of F5, so the ringing is not read as distortion.
+     - test_settling_fit.py: the model's record at the bench's timing reads
+       within 0.001% of its settled THD, where a plain read of the same
+       window gives more than 0.5%
 
 6. Findings on the later plan changes
 =====================================
@@ -427,17 +440,26 @@ The changes of the plan that followed the review above were read once more.
      - wakeup bench, rows wake_out_low and wake_cm_at_reset; logic bench
    * - G3
      - The 72-period mismatch record has no ground window.
-     - open
-     - Not built yet.
-     - none yet
+     - fixed
+     - Each sample holds a 64-period VDD window from period 12, which also
+       gives the offset, and a 64-period ground window from period 76, 140
+       periods in all. The 12-period lead-in passed the fit check on the
+       recorded tt samples before it was taken.
+     - test_settling_fit.py with tests/cases/mismatch_tt_lead12_sample1.csv,
+       lead12_sample2, lead20_sample1 and lead20_sample2
    * - G4
      - The cut response and fullscale records are shorter than one period
        of their tones.
-     - open
-     - Not built yet.
-     - none yet
+     - fixed
+     - The response post reads one 128-period window of its 2 kHz tone,
+       periods 12 to 140, and the fullscale post one 256-period window of
+       1 kHz from period 34 (132.8 us); both fit the decaying modes under
+       the check of F5.
+     - test_settling_fit.py (short window against the long record),
+       test_posts.py
    * - G5
      - The 180-minute CPU budget cannot be reached by cutting records.
-     - open
-     - Not built yet; the budget is 300 CPU minutes.
-     - none yet
+     - CI_STATUS_G5
+     - The budget is 300 CPU minutes of ngspice for the whole CI run.
+       CI_FIGURES_G5
+     - CPU table in the README

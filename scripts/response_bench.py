@@ -11,7 +11,7 @@ import model_run
 from spice_run import BenchError, figures, run, signoff_run
 
 DECK = "benches/response.sp"
-POST = ["python3", "scripts/response_post.py", "--start", "125e-6", "--stop", "625e-6"]
+POST = ["python3", "scripts/response_post.py", "--start", "46.875e-6", "--stop", "546.875e-6"]
 POST_FIGURES = ["gain_2k_db", "gain_8k_db", "nominal_2k_db", "gain_2k_err_db",
                 "atten_8k_db", "gain_2k_fit_spread_db", "atten_8k_fit_spread_db",
                 "fit_residual_uv"]

@@ -363,6 +363,22 @@ def run_post(command, record, passes=True):
     return figures, done.stdout
 
 
+def test_response_lead_in_passes_the_check_on_the_recorded_case():
+    """The bench's window, from its shortened lead-in, read on the recorded
+    tt case: each tone's spread over the shifted poles stays within the
+    bound, and the gains agree with a window that starts at period 128."""
+    _, options = post_command("response")
+    record = held_response_case()
+    poles = response_post.ladder_poles(CAPS)
+    nominal, spread = ladder_modes.pole_spread(
+        lambda moved: response_post.gains(record, CLOCK, TONES, options["start"], options["stop"], 0.4, moved),
+        poles)
+    later = response_post.gains(record, CLOCK, TONES, 128 * PERIOD, 256 * PERIOD, 0.4, poles)
+    for tone in TONES:
+        assert spread[tone] < response_post.SPREAD_BOUND_DB
+        assert nominal[tone] == pytest.approx(later[tone], abs=response_post.SPREAD_BOUND_DB)
+
+
 def test_response_entry_reads_a_ladder_record(tmp_path):
     command, options = post_command("response")
     assert options["stop"] - options["start"] == pytest.approx(128 * PERIOD)

@@ -32,5 +32,7 @@ default tolerance with the bridges present. On the same 40 us record at tt
 timepoints fell from 10,450 to 5,700, and the differential output at five
 sampling instants moved by less than 0.02 uV. Raising chgtol to 1e-13 C halved
 the timepoints once more, but the supply bench then stopped with "timestep too
-small" in the mapped logic, so chgtol stays at its default. The cost of a clock
+small" in the mapped logic, and so did the full response and mismatch records
+(see the note on the CPU cost of a whole-filter clock period), so chgtol stays
+at its default. The cost of a clock
 period in the signed-off runs is given in the README.

@@ -76,3 +76,17 @@ The one-period hold that ended at edge 3 had been chosen in the failure note
 period of precharge under the op-amp's own loop. The cm_rst_err_mv figures
 above, within 0.5 mV of that note's, show that the precharge does not need
 it.
+
+4. Status
+=========
+
+The mismatch bench at tt was run once more through ``signoff sim`` with
+samples 1 and 2, on the circuit with the hold falling at edge 4 and with the
+supply tone from clock period 12 (KLU, extracted op-amp and CMFB). Over the
+first 12 clock periods the differential output stayed within 4.8 mV
+(sample 1) and 8.0 mV (sample 2) of zero, chopper ripple and switching spikes
+included, against the 100 mV and 42 mV ramps and the swings to -104 mV and
++240 mV above. Both samples met every row: offset 0.092 and 0.057 mV, PSRR
+from VDD 74.7 and 80.1 dB, from ground 82.2 and 81.9 dB, with fit spreads
+below 0.03% and 0.0004 dB. The other six samples were not run on this
+circuit outside the CI run that the README names.

@@ -37,6 +37,7 @@ set wr_vecnames
 * The record ends just past 140 clock periods, and the post script fits the
 * ladder's decaying modes over the window from period 12 to 140.
 tran 100n 0.547m uic
+rusage all
 wrdata response.txt v(srcp) v(srcn) v(outp) v(outn)
 .endc
 .end

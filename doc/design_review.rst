@@ -368,13 +368,19 @@ yet and stand as listed.
        256 kHz against the factor)
    * - F7
      - The full scale comes from output levels that nothing measured.
-     - FULLSCALE_STATUS
+     - open
      - The model's output follows the op-amp's gain against differential
        output from a sweep of int3's op-amp in place, and stops with no
        gain past the last measured level
        (doc/failures/model_output_limit.rst). make fullscale-check runs
        the fullscale deck on transistors at the model's 1% level at tt and
-       ss_cold and records both THD figures (doc/fullscale_check.rst).
+       ss_cold and records both THD figures (doc/fullscale_check.rst). Its
+       run at commit 24819c8 refuted the model: at the model's 2.31 and
+       2.09 Vrms the transistors read 8.5% and 7.3% THD, with the outputs
+       sampled within 20 mV of both rails at tt. The model's full scale, and the
+       dynamic range taken from it, are not confirmed. The transistors read
+       thd_1k within 1% at 1.0 Vrms, which gives the dynamic range a floor
+       (README, section 2).
      - model bench, make fullscale-check and its record
    * - F8
      - Some benches drive or load blocks ideally.

@@ -84,9 +84,8 @@ PD clears every register of the control block at once. In PD the phases stop in 
 | Edge | Event |
 |---|---|
 | 2 | The two-flop synchronizer releases the bias and the phases, with the integrators still in reset and the stage-2 driver gates held at the stage-1 common mode |
-| 3 | The hold ends and each op-amp's own loop takes over |
 | 2 to 4 | The CMFB sense capacitors are precharged with the bias live |
-| 4 | The integrators are released |
+| 4 | The hold ends and the integrators are released together, so each op-amp leaves the hold into its own feedback loop |
 | 10 | READY rises (36.6 us at 256 kHz) |
 
 The wake-up figures below come from the wakeup bench (active for 40 us, 20 us in PD, then 150 us).

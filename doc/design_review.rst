@@ -374,13 +374,12 @@ yet and stand as listed.
        gain past the last measured level
        (doc/failures/model_output_limit.rst). make fullscale-check runs
        the fullscale deck on transistors at the model's 1% level at tt and
-       ss_cold and records both THD figures (doc/fullscale_check.rst). Its
-       run at commit 24819c8 refuted the model: at the model's 2.31 and
-       2.09 Vrms the transistors read 8.5% and 7.3% THD, with the outputs
-       sampled within 20 mV of both rails at tt. The model's full scale, and the
-       dynamic range taken from it, are not confirmed. The transistors read
-       thd_1k within 1% at 1.0 Vrms, which gives the dynamic range a floor
-       (README, section 2).
+       ss_cold and records both THD figures (doc/fullscale_check.rst), on
+       the fullscale deck with its record extended to two tone periods.
+       Its first run, at commit 24819c8 on the one-period record, printed
+       8.5% and 7.3% THD while the post script failed its fit check, so it
+       measured nothing (failure note "Model output stopped short of the
+       rails"); a failed fit check now fails the run.
      - model bench, make fullscale-check and its record
    * - F8
      - Some benches drive or load blocks ideally.

@@ -15,7 +15,16 @@ from pathlib import Path
 
 COMMAND = "python3 scripts/fullscale_check.py (make fullscale-check)"
 CONFIG = "signoff/baritone.toml"
+CHECK_CONFIG = "signoff/extra/fullscale_check.toml"
+CHECK_BENCH = "fullscale_long"
+SOURCE_DECK = "benches/fullscale.sp"
 THD_LIMIT_PCT = 1.0
+
+# The sign-off record holds one period of the tone after its lead-in, where
+# the decaying modes and the harmonics of a large output cannot be told
+# apart, so the check runs the same deck for one more period.
+SIGNOFF_TRAN = "tran 100n 1.134m uic"
+CHECK_TRAN = "tran 100n 2.134m uic"
 
 MODEL_FIGURES = ("fullscale_in_peak_v", "fullscale_vrms", "fullscale_thd_pct", "thd_1vrms_pct")
 TRANSISTOR_FIGURES = ("thd_pct", "fundamental_vrms", "h2_pct", "h3_pct")
@@ -66,26 +75,39 @@ def netlist_note(output):
     return match.group(1).strip().rstrip(".") if match else ""
 
 
-def post_command(config=CONFIG):
-    """The fullscale bench's post script as the configuration runs it."""
+def check_bench(config=CHECK_CONFIG):
+    """The check's bench, with its deck and post script."""
     with open(config, "rb") as handle:
         benches = tomllib.load(handle).get("bench", [])
     for bench in benches:
-        if bench.get("name") == "fullscale" and "post" in bench:
-            return bench["post"]
-    raise CheckError(f"{config} holds no fullscale bench with a post script")
+        if bench.get("name") == CHECK_BENCH and "post" in bench and "deck" in bench:
+            return bench
+    raise CheckError(f"{config} holds no {CHECK_BENCH} bench with a deck and a post script")
+
+
+def write_long_deck(target, source=SOURCE_DECK):
+    """The fullscale deck with its record extended, written where the
+    check's configuration reads it."""
+    text = Path(source).read_text()
+    lines = [line.strip() for line in text.splitlines()]
+    if lines.count(SIGNOFF_TRAN) != 1:
+        raise CheckError(f"{source} holds no single '{SIGNOFF_TRAN}' line to extend")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text.replace(SIGNOFF_TRAN, CHECK_TRAN, 1))
+    return target
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(bench, corner, folder, extra, runner):
+def simulate(bench, corner, folder, extra, runner, config=CONFIG):
     """One signoff sim of one bench at one corner, its output kept beside
     its folder."""
     folder = Path(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)] + extra
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)] + extra
     result = runner(command, capture_output=True, text=True)
     output = (result.stdout or "") + (result.stderr or "")
     (folder.parent / f"{folder.name}.out").write_text(shlex.join(command) + "\n" + output)
@@ -116,9 +138,10 @@ def transistor_thd(corner, amplitude, out, runner=subprocess.run):
     """The post script's figures of the fullscale deck at one amplitude, and
     signoff's note on the netlists."""
     folder = Path(out) / f"fullscale_{corner}"
-    output = simulate("fullscale", corner, folder, ["--at", f"amplitude={amplitude}"], runner)
-    failed = f"fullscale at {corner}: {summary(output, 'fullscale')}"
-    runs = sorted((folder / "spec" / "fullscale").glob(f"{corner}*"))
+    output = simulate(CHECK_BENCH, corner, folder, ["--at", f"amplitude={amplitude}"], runner,
+                      config=CHECK_CONFIG)
+    failed = f"{CHECK_BENCH} at {corner}: {summary(output, CHECK_BENCH)}"
+    runs = sorted((folder / "spec" / CHECK_BENCH).glob(f"{corner}*"))
     if len(runs) != 1:
         raise CheckError(f"{failed} ({len(runs)} run folders)")
 
@@ -129,7 +152,15 @@ def transistor_thd(corner, amplitude, out, runner=subprocess.run):
         used = deck_amplitude(runs[0] / "run.sp")
         if abs(used - float(amplitude)) > 1e-9:
             raise CheckError(f"the deck ran at an amplitude of {used} V, not {amplitude} V")
-        return read_figures(runs[0] / "post.log", TRANSISTOR_FIGURES), netlist_note(output)
+
+        # A post script that fails its own fit check still prints its
+        # figures, which then mean nothing.
+        post_log = runs[0] / "post.log"
+        errors = [line.strip() for line in post_log.read_text(errors="replace").splitlines()
+                  if line.startswith("Error:")] if post_log.is_file() else []
+        if errors:
+            raise CheckError(f"post script: {errors[0]}")
+        return read_figures(post_log, TRANSISTOR_FIGURES), netlist_note(output)
     except CheckError as error:
         raise CheckError(f"{failed} ({error})") from None
 
@@ -188,8 +219,12 @@ def render(results, run, post):
              "==========================", "Full scale on transistors", "==========================", "",
              "The model bench searches the model's full scale at each corner, the",
              "largest 1 kHz output within 1% THD (harmonics 2 to 10). The fullscale deck",
-             "then runs on transistors with the same input, and its post script reads the",
-             f"THD as the sign-off configuration sets it ({post}).",
+             "then runs on transistors with the same input and its record extended to",
+             "2.134 ms, and its post script fits the decaying modes with the tone and",
+             f"its harmonics over two periods of the tone ({post}).",
+             "Over the one period of the sign-off record the fit cannot tell the modes",
+             "from the harmonics of an output this large (failure note \"Full-scale",
+             "check read from one tone period\").",
              f"Every figure below comes from {run}. The model figures come from the model",
              "with its parameters from block runs at the corner, and the transistor",
              "figures from the whole filter as signoff simulates it.", "",
@@ -236,7 +271,9 @@ def main(argv=None, runner=subprocess.run):
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
-    post = post_command()
+    bench = check_bench()
+    post = bench["post"]
+    write_long_deck(bench["deck"])
     results = check(args.corner, Path(args.out), args.jobs, runner)
     Path(args.doc).write_text(render(results, args.run, post))
     failed = [corner for corner, result in results.items() if verdict(result) != "confirmed"]

@@ -97,7 +97,7 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
     make test
 
-`.ci/run` installs the pinned Python packages and calls `make test`. Outside CI, `make crossing-runs` runs the short benches at the crossings of the ranges and writes doc/crossing_runs.rst, `make sweeps RUN_DIR=... RUN_NAME=...` runs the model's long sweeps with the parameters of a whole sign-off run and writes doc/sweeps.rst, and `make datasheet-plots` with the same variables draws the datasheet's curves (doc/*.png other than the layout). `make fullscale-check` runs the model bench at tt and ss_cold, then the fullscale deck on transistors at each corner's 1% input level (`signoff sim --at amplitude=...`, about an hour of CPU a corner, two runs at once unless FULLSCALE_JOBS says otherwise), and writes both THD figures beside the model's in doc/fullscale_check.rst. The record keeps failures, and the target fails after writing it when a run failed or a transistor THD lies above 1%. Its run at commit 24819c8 (schematic with the extracted op-amp and CMFB) refuted the model's full scale: at the model's 2.31 Vrms (tt) and 2.09 Vrms (ss_cold) the transistors read 8.5% and 7.3% THD, with each output sampled within 20 mV of both rails at tt, so the full scale and the dynamic range taken from it stand unconfirmed (section 2).
+`.ci/run` installs the pinned Python packages and calls `make test`. Outside CI, `make crossing-runs` runs the short benches at the crossings of the ranges and writes doc/crossing_runs.rst, `make sweeps RUN_DIR=... RUN_NAME=...` runs the model's long sweeps with the parameters of a whole sign-off run and writes doc/sweeps.rst, and `make datasheet-plots` with the same variables draws the datasheet's curves (doc/*.png other than the layout). `make fullscale-check` runs the model bench at tt and ss_cold, then the fullscale deck on transistors at each corner's 1% input level (`signoff sim --at amplitude=...`, about an hour of CPU a corner, two runs at once unless FULLSCALE_JOBS says otherwise), and writes both THD figures beside the model's in doc/fullscale_check.rst. The record keeps failures, and the target fails after writing it when a run failed or a transistor THD lies above 1%. The transistor run is the fullscale deck with its record extended to 2.134 ms, two periods of the tone after its lead-in, because over the one period of the sign-off record the fit cannot tell the ladder's decaying modes from the harmonics of so large an output, and a run whose post script fails its fit check counts as failed. The first run, at commit 24819c8 and on the one-period record, printed 8.5% and 7.3% THD at the model's 2.31 Vrms (tt) and 2.09 Vrms (ss_cold) while its post script failed that check (spread 0.095% and 0.083% against 0.001%), so those figures measure nothing (failure note "Model output stopped short of the rails").
 
 ## 7. Crossing runs
 

@@ -43,8 +43,8 @@ SPOT_HZ         = 1e3
 # Share of the peak incremental gain that marks the swing limits
 GAIN_SHARE      = 0.5
 
-# Output gain table. It ends at the last level where the gain is LEAST_GAIN
-# or more, and sweep points closer than LEVEL_MERGE_V count as one.
+# Output gain table. It ends at the first level where the gain falls below
+# LEAST_GAIN, and sweep points closer than LEVEL_MERGE_V count as one.
 LEAST_GAIN      = 1.0
 LEVEL_MERGE_V   = 1e-3
 REPORT_LEVELS_V = (1.0, 2.0, 2.5, 3.0)
@@ -170,9 +170,10 @@ def output_gain_table(rows, a0, least=LEAST_GAIN):
     """Differential output levels and gain as a share of a0, for the model.
 
     rows hold (differential output, gain) from the differential sweep. The
-    table runs out from zero output on each side and ends at the last level
-    where the op-amp still has a gain of least or more, before the output
-    stalls against its rails, or at the end of the sweep."""
+    table runs out from zero output on each side and ends at the first level
+    where the gain falls below least, or at the end of the sweep. That level
+    is kept, because the op-amp in the loop still reaches it, and beyond it
+    the output stands against a rail."""
     rows = np.asarray(rows, dtype=float)
     rows = rows[np.argsort(rows[:, 0], kind="stable")]
     merged = []
@@ -192,11 +193,13 @@ def output_gain_table(rows, a0, least=LEAST_GAIN):
     kept = [centre]
     for side in (range(centre - 1, -1, -1), range(centre + 1, len(merged))):
         for index in side:
+            if merged[index, 1] > 0:
+                kept.append(index)
             if merged[index, 1] < least:
                 break
-            kept.append(index)
     table = merged[sorted(kept)]
-    if table[0, 0] >= 0 or table[-1, 0] <= 0:
+    held = table[table[:, 1] >= least, 0]
+    if held[0] >= 0 or held[-1] <= 0:
         raise BenchError("the differential sweep has no gain on one side of zero output")
     return table[:, 0], table[:, 1] / a0
 

@@ -300,13 +300,21 @@ def test_lower_differential_keeps_the_smaller_output_and_gain():
 
 
 def test_output_gain_table_ends_where_the_gain_is_gone():
-    rows = np.array([[-3.29, 0.03], [-3.2899, 0.55], [-3.246, 32.7], [-3.0, 228.0], [-1.0, 8942.0],
+    rows = np.array([[-3.3, 0.01], [-3.289, 0.55], [-3.246, 32.7], [-3.0, 228.0], [-1.0, 8942.0],
                      [0.0, 9594.0], [1.0, 9204.0], [3.0, 230.0], [3.246, 32.8], [3.289, 0.55],
                      [3.2898, 0.034]])
     levels, shares = model_bench.output_gain_table(rows, 9594.0)
-    assert levels == pytest.approx([-3.246, -3.0, -1.0, 0.0, 1.0, 3.0, 3.246])
-    assert shares[3] == pytest.approx(1.0)
-    assert shares[0] == pytest.approx(32.7 / 9594.0)
+    assert levels == pytest.approx([-3.289, -3.246, -3.0, -1.0, 0.0, 1.0, 3.0, 3.246, 3.289])
+    assert shares[4] == pytest.approx(1.0)
+    assert shares[0] == pytest.approx(0.55 / 9594.0)
+    assert shares[-1] == pytest.approx(0.034 / 9594.0)
+
+
+def test_output_gain_table_leaves_out_a_level_without_gain():
+    rows = np.array([[-3.0, 228.0], [0.0, 9594.0], [3.0, 230.0], [3.29, 0.0]])
+    levels, shares = model_bench.output_gain_table(rows, 9594.0)
+    assert levels == pytest.approx([-3.0, 0.0, 3.0])
+    assert min(shares) > 0
 
 
 def test_output_gain_table_merges_stalled_points_with_the_lower_gain():

@@ -81,7 +81,7 @@ The build extracts both cells with Magic (capacitance only), merges parallel fin
 
 ## 5. Model and control logic
 
-The behavioural model (model/baritone_model.sv) is real-number SystemVerilog that runs in Icarus. It steps the ladder's charge equations once per phase, with the op-amp's finite gain, its settling from the unity-gain frequency and each integrator's feedback factor, its gain against differential output level, the chopped offset and the CMFB's refresh, and it holds baritone_ctrl for the power-down sequence. The model bench (scripts/model_bench.py) takes the model's parameters from block runs at each corner: the extracted op-amp with its CMFB in int3 with its real load (AC for the gain and unity-gain frequency, a sweep of both outputs at one level for each output's half-gain points, a sweep of the differential output for the gain table, .noise with the chopper held), each in both chopper states with the worse state taken, and with CMC held at the CMFB's own equilibrium as in the stability benches and every ladder capacitor at the corner. The model's output follows the measured gain table (output_gain.csv in the run folder) out to the last level where the op-amp keeps a gain of 1 or more, and stops there with no gain, which can only overstate the distortion. The bench estimates the in-band noise from .noise with chopper folding, the op-amp's wideband noise that each integrating phase samples (its white floor times pi beta GBW / fs, printed per integrator as noise_factor_int1 to int3) and the kT/C of every switched capacitor, finds the full scale at 1% THD on the model, and prints dr_db, chop_gain_db, fullscale_vrms, fullscale_in_peak_v (the peak on either input) and the model's THD at 1.0 Vrms (thd_1vrms_pct). The response bench runs the same block runs and the model with the transistor record's tones and prints model_err_db. `make sweeps` records the model's frequency response and THD against level at the three corners, with the longest transistor record of the same run, in doc/sweeps.rst, and `make datasheet-plots` draws the datasheet's curves.
+The behavioural model (model/baritone_model.sv) is real-number SystemVerilog that runs in Icarus. It steps the ladder's charge equations once per phase, with the op-amp's finite gain, its settling from the unity-gain frequency and each integrator's feedback factor, its gain against differential output level, the chopped offset and the CMFB's refresh, and it holds baritone_ctrl for the power-down sequence. The model bench (scripts/model_bench.py) takes the model's parameters from block runs at each corner: the extracted op-amp with its CMFB in int3 with its real load (AC for the gain and unity-gain frequency, a sweep of both outputs at one level for each output's half-gain points, a sweep of the differential output for the gain table, .noise with the chopper held), each in both chopper states with the worse state taken, and with CMC held at the CMFB's own equilibrium as in the stability benches and every ladder capacitor at the corner. The model's output follows the measured gain table (output_gain.csv in the run folder) out to the first level where the op-amp's gain falls below 1, where one output stands at a supply rail, and stops there with no gain. The bench estimates the in-band noise from .noise with chopper folding, the op-amp's wideband noise that each integrating phase samples (its white floor times pi beta GBW / fs, printed per integrator as noise_factor_int1 to int3) and the kT/C of every switched capacitor, finds the full scale at 1% THD on the model, and prints dr_db, chop_gain_db, fullscale_vrms, fullscale_in_peak_v (the peak on either input) and the model's THD at 1.0 Vrms (thd_1vrms_pct). The response bench runs the same block runs and the model with the transistor record's tones and prints model_err_db. `make sweeps` records the model's frequency response and THD against level at the three corners, with the longest transistor record of the same run, in doc/sweeps.rst, and `make datasheet-plots` draws the datasheet's curves.
 
 baritone_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/flow.py (CORNERS slow and fast, the kit's own Liberty), and OpenSTA then times the routed netlist with the flow's extracted parasitics at each corner alone with a 5% derate. baritone_ctrl drives the filter clock, the chopper, rst, pda and a hold line. The hold line is high in PD and from PD release until CLK edge 4, where it falls together with rst. Through its own level shifter it ties each op-amp's stage-2 driver gates to the stage-1 common mode (switches M26 and M27), so the drivers mirror the stage-1 loads while the bias and the common-mode loops start. The logic bench runs three Icarus testbenches: the self-checking testbench of baritone_ctrl, the reset test, which fails on any unknown output from the first PD assertion through PD pulses at both CLK levels, both chopper states and down to 1 ns, and the power-down testbench around the model, which checks chop static, READY low and the outputs at VCM in PD, and READY only after the model's outputs have settled.
 

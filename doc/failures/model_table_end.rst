@@ -157,5 +157,7 @@ left the model's peak 9 mV below the transistors' at both corners.
 The model is now slightly optimistic against the transistors at the check's
 level, by 1.7 mV at the peak at tt and 0.04 points of THD. No transistor run
 has been made at the new full scale, where either input reaches 0.20 V below
-VSS at tt. The fullscale deck records one tone period after its lead-in, so
-make fullscale-check cannot confirm any level until the deck runs for two.
+VSS at tt. The full-scale check now runs the fullscale deck for two tone
+periods and counts a run whose post script fails its fit check as failed.
+The figures of the model in the README's results come from the CI run that
+the README names, made before this change.

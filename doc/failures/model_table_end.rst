@@ -159,5 +159,3 @@ level, by 1.7 mV at the peak at tt and 0.04 points of THD. No transistor run
 has been made at the new full scale, where either input reaches 0.20 V below
 VSS at tt. The full-scale check now runs the fullscale deck for two tone
 periods and counts a run whose post script fails its fit check as failed.
-The figures of the model in the README's results come from the CI run that
-the README names, made before this change.

@@ -400,19 +400,27 @@ yet and stand as listed.
      - supply bench at every corner at 85 C, row ipd_bias
    * - F10
      - CI cannot land on a smaller or busier machine.
-     - CI_STATUS_F10
+     - open
      - The second macro deck and the bias fault's whole-filter reruns are
-       gone, the lead-ins are cut under the fit check (G3, G4), and the
-       response, fullscale and mismatch decks raise chgtol to 1e-13, which
-       halves the CPU of a clock period
-       (doc/failures/cost_per_period.rst). CI_FIGURES_F10
+       gone, the lead-ins are cut under the fit check (G3, G4), and every
+       deck of the whole filter solves with KLU
+       (doc/failures/cost_per_period.rst). The fresh-clone CI run at
+       commit 137032d took 331.6 CPU minutes of ngspice and 49.5 minutes of
+       wall time, so a host twice as slow lands within CI's 120 minutes,
+       but a 2-core machine does not.
      - CPU table in the README
    * - F11
      - The fullscale bench reads start-up ringing as distortion.
-     - fixed
+     - open
      - The fullscale post fits the ladder's decaying modes with the tone
        and its harmonics over a 256-period window from period 34, under
-       the pole check of F5, so the ringing is not read as distortion.
+       the pole check of F5. On the model's record it reads the settled
+       THD, but on transistors at 1.0 Vrms it failed its pole check in the
+       CI run at commit 137032d (0.098% with a spread of 0.0031% against
+       0.001%): over one tone period the modes lie in the span of the
+       harmonics (doc/failures/fullscale_one_period.rst). thd_1k stands on
+       the pending list until the record holds two tone periods or a
+       window after the modes have decayed.
      - test_settling_fit.py: the model's record at the bench's timing reads
        within 0.001% of its settled THD, where a plain read of the same
        window gives more than 0.5%
@@ -455,16 +463,19 @@ The changes of the plan that followed the review above were read once more.
    * - G4
      - The cut response and fullscale records are shorter than one period
        of their tones.
-     - fixed
+     - partly fixed
      - The response post reads one 128-period window of its 2 kHz tone,
-       periods 12 to 140, and the fullscale post one 256-period window of
-       1 kHz from period 34 (132.8 us); both fit the decaying modes under
-       the check of F5.
+       periods 12 to 140, and fits the decaying modes under the check of
+       F5. The fullscale post's 256-period window of 1 kHz from period 34
+       (132.8 us) is one tone period, which cannot carry the fit (F11).
      - test_settling_fit.py (short window against the long record),
        test_posts.py
    * - G5
      - The 180-minute CPU budget cannot be reached by cutting records.
-     - CI_STATUS_G5
-     - The budget is 300 CPU minutes of ngspice for the whole CI run.
-       CI_FIGURES_G5
+     - open
+     - The budget is 300 CPU minutes of ngspice for the whole CI run. The
+       CI run at commit 137032d took 331.6. Raising chgtol halves the cost
+       of a clock period but stops the full records; the block runs of the
+       op-amp (model bench, its fault reruns and the response bench, 27
+       minutes together) are the next place to cut.
      - CPU table in the README

@@ -107,27 +107,27 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 The whole filter holds 310 sg13_hv MOS (ladder 186, clkgen 113, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl six sg13g2_buf_2 cells with 24 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 45 kit cells.
 
-The records follow section 6 of the plan: response 200 clock periods at each corner, fullscale 385, mismatch 180 a sample, wakeup 56 and the supply macro deck 55. The CI run of section 2 ran eight simulations side by side on eight cores, one thread each. The times below are those of its single-thread runs, each the span from the deck's writing to its last output.
+The records follow section 6 of the plan as cut under the fit check: response 140 clock periods at each corner (window from period 12), fullscale 290 (window from period 34), mismatch 140 a sample (VDD window from period 12, ground window from period 76), wakeup 56 and the supply macro deck 55. Every deck of the whole filter solves with KLU (doc/failures/cost_per_period.rst). The CPU figures below come from the fresh-clone CI run at commit 137032d (`.ci/run`, 2026-12-25, HOME empty), which ran eight simulations side by side on eight cores, one thread each; for its last 11 minutes two runs of the full-scale check shared the machine. Each time is the span of the run's folder, from the deck's writing to its last output, which for a single-thread run is its CPU time; the ngspice figure inside each span is within 2% of it, except the response bench, whose span also holds the block runs of the model (144 to 185 s).
 
 | Bench | Runs | Time a run | Per clock period | CPU, all runs | Time-out a run |
 |---|---|---|---|---|---|
-| response | tt, ss_cold, ff_hot | 1975, 1939, 1922 s | 9.6 to 9.9 s | 97.3 min | 85 min |
-| fullscale | tt | 3827 s | 9.9 s | 63.8 min | 160 min |
-| mismatch | each of 8 samples | 1648 to 1760 s | 9.2 to 9.8 s | 228.4 min | 75 min |
-| wakeup | tt, ss_cold, ff_hot | 450, 452, 410 s | 7.3 to 8.1 s | 21.9 min | 40 min |
-| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 238 to 323 s | | 18.1 min | 30 min |
-| clkgen | tt, ss_cold, ff_hot | 219 to 255 s | | 11.8 min | 30 min |
-| model | tt, ss_cold, ff_hot | 37 to 51 s | | 2.3 min | 10 min |
-| stability | tt, ss_cold, ff_hot | 22 to 27 s | | 1.2 min | 30 min (signoff's default) |
-| bias_pd | tt, ss_cold, ff_hot at 85 C | 1 to 2 s | | 0.1 min | 30 min (signoff's default) |
-| faults (model at three corners, bias_pd, logic) | | | | about 2.6 min | as their benches |
-| core_stability (signoff/core.toml) | 4 corners | 5 to 8 s | | 0.5 min | 30 min (signoff's default) |
-| clkgen crossings (signoff/crossings.toml) | 4 corners | 191 to 200 s | | 13.1 min | 30 min (signoff's default) |
-| all | | | | about 461 min | |
+| response | tt, ss_cold, ff_hot | 1412, 1434, 1425 s | 8.9 to 9.2 s | 71.2 min | 70 min |
+| fullscale | tt | 2489 s | 8.6 s | 41.5 min | 110 min |
+| mismatch | each of 8 samples | 1056 to 1277 s | 7.5 to 9.1 s | 153.9 min | 70 min |
+| wakeup | tt, ss_cold, ff_hot | 450, 432, 434 s | 7.7 to 8.0 s | 21.9 min | 40 min |
+| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 189 to 267 s | | 14.2 min | 30 min |
+| model | tt, ss_cold, ff_hot | 209, 173, 231 s | | 10.2 min | 10 min |
+| clkgen | tt, ss_cold, ff_hot | 59 to 70 s | | 3.3 min | 30 min |
+| stability | tt, ss_cold, ff_hot | 21 to 26 s | | 1.1 min | 30 min (signoff's default) |
+| bias_pd | tt, ss_cold, ff_hot at 85 C | 1 s | | 0.04 min | 30 min (signoff's default) |
+| faults (model at three corners, bias_pd, logic) | | 137 to 199 s (model) | | 8.6 min | as their benches |
+| core_stability (signoff/core.toml) | 4 corners | 5 to 9 s | | 0.5 min | 30 min (signoff's default) |
+| clkgen crossings (signoff/crossings.toml) | 4 corners | 69 to 82 s | | 5.2 min | 30 min (signoff's default) |
+| all | | | | 331.6 min | |
 
-Each time-out is at least 2.5 times its run's CPU time in that run, so a host twice as slow does not time out. The response, fullscale and mismatch time-outs were raised to 85, 160 and 75 minutes after that run, at commit 3bc5661. The time-outs count wall time, and the fullscale time-out lies beyond CI's own limit of 120 minutes, which binds first.
+Every time-out is at least 2.5 times its run's CPU time in that run, the model bench's 10 minutes by the least margin (2.6 times). The whole CI run took 49.5 minutes of wall time (2970 s), so a host twice as slow would take about 99 minutes against CI's limit of 120, with its longest run, fullscale, at 83 minutes.
 
-The whole CI run took 69.0 minutes of wall time (4141 s), against CI's limit of 120 minutes, and its ngspice runs took about 461 CPU minutes in all, summed as above with the fault, core and crossing runs, against the plan's budget of 300. The fullscale run alone took 64 minutes against the 25-minute limit for a run. Every run of the filter cost about a fifth more a clock period than in the CI run at commit 5f8cd97 (response 8.0 s, fullscale 8.5 s). The redrawn core carries more wiring capacitance and keeps its MIM units as separate devices, and the same run can also cost more on a busier host. Which of these accounts for the rise was not measured. The stops that force reltol 1e-4 are the first failed Newton solve of a run, which ngspice does not recover from with the kit's models (doc/failures/timestep_stops.rst), so no setting that cuts the timepoints runs through. The CPU budget is not met, and a 2-core machine remains out of reach until the cost per clock period falls.
+The CPU budget of 300 minutes is not met: the run took 331.6 CPU minutes of ngspice. KLU cut the cost of a clock period by about a tenth against the CI run at commit 4231956 (response 8.9 to 9.2 s a period against 9.6 to 9.9 s) and the clkgen runs from 219 to 255 s to 59 to 70 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records (doc/failures/cost_per_period.rst). The block runs of the op-amp in the model bench, its fault reruns and the response bench take 27 minutes together and are the next place to cut. Whether this host runs at the speed of the CI run at commit 5f8cd97 (response 8.0 s a period) was not measured. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 166 minutes of wall time there.
 
 ## 9. Repository
 

@@ -114,10 +114,16 @@ sweeps:
 	    --out build/sweeps --doc doc/sweeps.rst --run "$(RUN_NAME)" \
 	    --spectrum $(RUN_DIR) --spectrum-run "$(RUN_NAME)"
 
+# The spectrum may come from a longer record than the sign-off one, such as
+# the full-scale check's deck at 1.0 Vrms, over two tone periods.
+SPECTRUM_RECORD ?= $(RUN_DIR)/spec/fullscale/tt/fullscale.txt
+SPECTRUM_WINDOW ?= 132.8125e-6 1132.8125e-6
+SPECTRUM_RUN    ?= $(RUN_NAME)
+
 datasheet-plots: sweeps
 	$(PYTHON) scripts/datasheet_plots.py --values $(RUN_DIR)/spec/values.csv \
 	    --wakeup $(RUN_DIR)/spec/wakeup/tt/wakeup.txt \
-	    --fullscale $(RUN_DIR)/spec/fullscale/tt/fullscale.txt \
+	    --fullscale $(SPECTRUM_RECORD) --fullscale-window $(SPECTRUM_WINDOW) --fullscale-run "$(SPECTRUM_RUN)" \
 	    $(foreach corner,$(SWEEP_CORNERS),--sweep $(corner)=build/sweeps/response_$(corner).csv) \
 	    --noise $(RUN_DIR)/spec/model/tt/noise_off.txt --run "$(RUN_NAME)" --out doc
 

@@ -109,11 +109,11 @@ def plot_response(values, sweeps, source, path):
 # Full-scale spectrum
 # ----------------------------------------------------------------------------
 
-def spectrum_db(record_path):
+def spectrum_db(record_path, window=FULLSCALE_WINDOW):
     """Frequencies and the differential output's bins in dB below the tone."""
     columns = waveform.read_wrdata(record_path, ["v(outp)", "v(outn)"])
     difference = columns["v(outp)"] - columns["v(outn)"]
-    start, stop = FULLSCALE_WINDOW
+    start, stop = window
     poles = ladder_modes.ladder_poles(ladder_design.ROOT / ladder_design.CAPS_FILE)
     samples, _ = fullscale_post.settled_samples(columns["time"], difference, 1e3, CLOCK_HZ, start, stop, poles)
     bins = np.abs(np.fft.rfft(samples)) / len(samples) * 2
@@ -122,15 +122,15 @@ def spectrum_db(record_path):
     return frequency, 20 * np.log10(np.maximum(bins, 1e-12) / tone)
 
 
-def plot_spectrum(record_path, source, path):
-    frequency, level = spectrum_db(record_path)
+def plot_spectrum(record_path, source, path, window=FULLSCALE_WINDOW):
+    frequency, level = spectrum_db(record_path, window)
     figure, axis = plt.subplots(figsize=SIZE)
     keep = (frequency > 0) & (frequency <= 600e3)
     floor = -140
     axis.vlines(frequency[keep] / 1e3, floor, np.maximum(level[keep], floor), color="tab:blue",
                 linewidth=0.6)
     axis.set_xscale("log")
-    axis.set_xlabel("frequency (kHz), 1 kHz bins")
+    axis.set_xlabel(f"frequency (kHz), {1e-3 / (window[1] - window[0]):g} kHz bins")
     axis.set_ylabel("level (dB below the 1 kHz tone)")
     axis.set_ylim(floor, 5)
     axis.grid(True, which="both", linewidth=0.3)
@@ -192,6 +192,9 @@ def main(argv=None):
     parser.add_argument("--values", required=True, help="spec/values.csv of a signoff run")
     parser.add_argument("--wakeup", required=True, help="wakeup.txt of the tt wakeup run")
     parser.add_argument("--fullscale", required=True, help="fullscale.txt of a tt fullscale run")
+    parser.add_argument("--fullscale-window", nargs=2, type=float, default=FULLSCALE_WINDOW,
+                        metavar=("START", "STOP"), help="window of the spectrum in seconds")
+    parser.add_argument("--fullscale-run", help="name of the run of the fullscale record, if another")
     parser.add_argument("--sweep", action="append", default=[], metavar="CORNER=CSV",
                         help="model frequency sweep at a corner")
     parser.add_argument("--noise", help="noise_off.txt of the model bench at tt")
@@ -207,7 +210,8 @@ def main(argv=None):
         sweeps[corner] = read_sweep(path)
 
     plot_response(values, sweeps, f"{args.run}; transistors and model", out / "response.png")
-    plot_spectrum(args.fullscale, f"{args.run}; transistors, tt", out / "spectrum.png")
+    plot_spectrum(args.fullscale, f"{args.fullscale_run or args.run}; transistors, tt", out / "spectrum.png",
+                  tuple(args.fullscale_window))
     plot_wakeup(args.wakeup, f"{args.run}; transistors, tt", out / "wakeup.png")
     if args.noise:
         plot_noise(args.noise, f"{args.run}; estimate from .noise, tt",

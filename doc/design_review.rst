@@ -200,7 +200,9 @@ that covers it.
        line from ctrl ties each driver gate to the stage-1 common mode, so
        sources and drivers start together. The lowest output reads 1.14 to
        1.22 V over the three corners with the extracted op-amp and CMFB
-       (doc/failures/wakeup_output_dip.rst).
+       (doc/failures/wakeup_output_dip.rst). The hold falls together with
+       rst at edge 4, so no op-amp runs in open loop into the reset
+       switches (doc/failures/wakeup_differential_kick.rst).
      - wakeup bench, rows wake_out_low and wake_out_high, wake_cm_at_reset
    * - D4
      - READY rises 16 CLK edges (62.5 us) after PD falls, after the

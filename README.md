@@ -18,45 +18,47 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 4231956 (`.ci/run`, 2026-12-24, HOME empty), which ended in SIGNOFF PASS. The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. The power-down rows are read at 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 7b90835 (`.ci/run`, 2026-12-25, HOME empty), which ended in SIGNOFF OPEN, with thd_1k on the pending list and nothing else failed. The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. The power-down rows are read at 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | 0.0015 dB | -0.0009 dB | 0.0036 dB | transistors | met |
+| gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | 0.0015 dB | -0.0010 dB | 0.0038 dB | transistors | met |
 | stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | transistors | met |
-| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | 0.026 % | | | transistors | met, tt only by the limits |
-| dynamic_range (1% THD over in-band noise) | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | model and estimate | met |
+| thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | no figure | | | transistors | pending: the one-period fit fails its pole check (0.098 % with a spread of 0.0031 %) |
+| dynamic_range (1% THD over in-band noise) | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | model and estimate | met |
 | chopper_noise (stretch, chopper off less on at 1 kHz) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | estimate | stretch not met |
 | offset (worst of 8 samples) | at most 3 mV | 0.21 mV | | | transistors, mismatch | met |
-| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 65.5 dB | | | transistors, mismatch | met, stretch 60 dB met |
-| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 81.0 dB | | | transistors, mismatch | met, stretch 60 dB met |
+| psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 65.3 dB | | | transistors, mismatch | met, stretch 60 dB met |
+| psrr_gnd (worst of 8 samples, 20 kHz) | at least 46 dB | 80.9 dB | | | transistors, mismatch | met, stretch 60 dB met |
 | wakeup (PD release to CM within 10 mV) | at most 50 us | 7.8 us | 19.5 us | 15.6 us | transistors | met |
 | idd_active | at most 1.0 mA | 0.442 mA | | | transistors | met, tt only by the limits |
-| idd_pd (85 C, after an active stretch) | at most 1 uA | 0.089 uA | 0.021 uA | 0.487 uA | transistors | met |
+| idd_pd (85 C, after an active stretch) | at most 1 uA | 0.085 uA | 0.020 uA | 0.459 uA | transistors | met |
 | stability_dm (worst integrator, state and phase) | at least 60 deg | 71.6 deg | 82.4 deg | 62.8 deg | transistors | met |
 | stability_cm (worst integrator, state and phase) | at least 45 deg | 72.2 deg | 72.7 deg | 73.7 deg | transistors | met |
-| model_gain (model against transistors at 2 kHz) | at most 0.2 dB | 0.0049 dB | 0.0002 dB | 0.0100 dB | model and transistors | met |
+| model_gain (model against transistors at 2 kHz) | at most 0.2 dB | 0.0049 dB | 0.0001 dB | 0.0101 dB | model and transistors | met |
 | logic_bench | 0 failures | 0 | | | RTL and model | met |
 | slack_setup (slow and fast, 5% derate) | at least 0 ns | 19.81 ns | | | routed logic | met |
-| slack_hold (slow and fast, 5% derate) | at least 0 ns | 0.110 ns | | | routed logic | met |
+| slack_hold (slow and fast, 5% derate) | at least 0 ns | 0.102 ns | | | routed logic | met |
 | route_drc | 0 violations | 0 | | | routed logic | met |
 | clk_gap (project) | at least 10 ns | 59.5 ns | 64.5 ns | 54.1 ns | transistors | met |
-| clk_lead (project) | at least 3 ns | 8.8 ns | 8.7 ns | 8.2 ns | transistors | met |
-| clk_gap_lead (project) | at most 150 ns | 68.3 ns | 73.2 ns | 62.2 ns | transistors | met |
-| chop_in_gap (project) | at least 0 ns | 4.4 ns | 5.0 ns | 3.8 ns | transistors | met |
+| clk_lead (project) | at least 3 ns | 8.6 ns | 8.5 ns | 8.0 ns | transistors | met |
+| clk_gap_lead (project) | at most 150 ns | 68.1 ns | 73.0 ns | 62.1 ns | transistors | met |
+| chop_in_gap (project) | at least 0 ns | 2.9 ns | 3.0 ns | 2.7 ns | transistors | met |
 | chop_missed (project) | 0 | 0 | 0 | 0 | transistors | met |
 | pd_entry_states (project, CH1 step between the two PD entries, 85 C) | at least 1.5 V | 3.3 V | 3.0 V | 3.6 V | transistors | met |
 | ipd_macro (project, PD current of the macro's own pins, 85 C) | at most 1 uA | 0.0094 uA | 0.0016 uA | 0.059 uA | transistors | met |
 | ipd_bias (project, IBIAS current of the bias block in PD, 85 C) | at most 0.1 uA | 0.00002 uA | 0.000005 uA | 0.00007 uA | transistors | met |
 | wake_out_low (project, lowest output after PD release) | at least 0.5 V | 1.18 V | 1.14 V | 1.22 V | transistors | met |
 | wake_out_high (project) | at most 2.5 V | 1.77 V | 1.76 V | 1.78 V | transistors | met |
-| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.3 mV | 29.0 mV | 13.4 mV | transistors | met |
+| wake_cm_at_reset (project, CM less VCM when rst falls) | at most 75 mV | 2.1 mV | 28.8 mV | 13.6 mV | transistors | met |
 | ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
 | ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
+The fullscale post fits the ladder's decaying modes over one period of the 1 kHz tone, and on transistors that fit cannot separate the modes from the harmonics: with the poles moved by 0.5% the THD moved by 0.0031%, three times its bound, so thd_1k has no figure and stands on the pending list (doc/failures/fullscale_one_period.rst). The dynamic range takes the model's full scale, 2.38, 2.16 and 2.60 Vrms at tt, ss_cold and ff_hot, over the estimated in-band noise of 79.6, 69.6 and 89.6 uVrms, which now includes the op-amps' sampled wideband noise (doc/failures/model_sampled_noise.rst). FULLSCALE_CHECK_SENTENCE
+
 Both stability benches hold CMC at the CMFB's own equilibrium, VCMB + (output CM - VCM), and void a run unless CMC lies within 1 mV of it. Every loop is measured in both chopper states and in its integrating and its hold phase, and the worst case is the figure (doc/failures/stability_cmfb_equilibrium.rst). The differential margin leaves 2.8 deg above the 60 deg limit at ff_hot, and the row core_pm_dm of the core configuration (int3 alone, extracted core) reads 71.6, 82.4, 62.8 and 63.2 deg at tt, ss_cold, ff_hot and the fast silicon, 3.0 V, 85 C crossing, 2.8 deg or more above its limit at each. The common-mode margin leaves 27.2 deg.
 
-The supply bench runs three decks and adds them: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, once active and once held in PD (doc/failures/supply_timestep.rst gives why). Since PD sets or clears every register of ctrl, its PD current is taken from a deck that holds PD from time zero, which runs through at every corner and agrees within 1% with the earlier deck where both ran. Each pin current counts by its magnitude. The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_bias on the bias block alone, which read 10.01 to 10.04 uA with the fault over the three corners in the fault run of the CI run of this section. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, which read 70.1 to 71.2 dB with the fault, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench, which counted 877 failures, both in the same run.
+The supply bench runs three decks and adds them: the macro with the co-simulated ctrl, and ctrl mapped to kit cells on its own, once active and once held in PD (doc/failures/supply_timestep.rst gives why). Since PD sets or clears every register of ctrl, its PD current is taken from a deck that holds PD from time zero, which runs through at every corner and agrees within 1% with the earlier deck where both ran. Each pin current counts by its magnitude. The bias fault (tests/faults/bias_pd_switch.patch, the IBIAS switch's gate on PDHB) is caught by ipd_bias on the bias block alone, which read 10.01 to 10.04 uA with the fault over the three corners in the fault run of the CI run of this section. The second circuit fault (tests/faults/ladder_unit_small.patch, the ladder's unit capacitor written two decades small) is caught by dynamic_range, which read 71.2 to 72.2 dB with the fault, and the logic fault (tests/faults/ctrl_chop_clear.patch) by the logic bench, which counted 877 failures, both in the same run.
 
 ## 3. Pins
 
@@ -87,7 +89,7 @@ baritone_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/
 
 ## 6. Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. In the CI run of section 2, signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml each ended in SIGNOFF PASS, with all four faults caught, and signoff/pending is empty. The stretch row chopper_noise (18.0 to 18.6 dB against 20 dB) is printed unmet and gates nothing.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits (signoff/baritone.limits.toml) and lists what is still open from signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. In the CI run of section 2, signoff/baritone.toml ended in SIGNOFF OPEN and signoff/core.toml and signoff/crossings.toml in SIGNOFF PASS, with all four faults caught. signoff/pending holds one row, thd_1k, whose one-period fit fails its pole check (doc/failures/fullscale_one_period.rst). The stretch row chopper_noise (18.0 to 18.6 dB against 20 dB) is printed unmet and gates nothing.
 
 The main job runs the response bench at the typical corner:
 
@@ -125,7 +127,7 @@ The records follow section 6 of the plan as cut under the fit check: response 14
 | clkgen crossings (signoff/crossings.toml) | 4 corners | 69 to 82 s | | 5.2 min | 30 min (signoff's default) |
 | all | | | | 331.6 min | |
 
-Every time-out is at least 2.5 times its run's CPU time in that run, the model bench's 10 minutes by the least margin (2.6 times). The whole CI run took 49.5 minutes of wall time (2970 s), so a host twice as slow would take about 99 minutes against CI's limit of 120, with its longest run, fullscale, at 83 minutes.
+Every time-out is at least 2.5 times its run's CPU time in that run, the model bench's 10 minutes by the least margin (2.6 times). The CI run of section 2, at commit 7b90835, ran while three runs of 2.134 ms records (the full-scale check and the thd_1k record of section 2) shared the eight cores for its whole length, and its ngspice runs took 426.9 CPU minutes and 60.9 minutes of wall time. In that run the response, fullscale and model benches took 30.3, 53.6 and 5.1 minutes of CPU a run at most, more than their time-outs of 70, 110 and 10 minutes allow for 2.5 times, so its figures are not the cost measurement; the table above is. The whole CI run took 49.5 minutes of wall time (2970 s), so a host twice as slow would take about 99 minutes against CI's limit of 120, with its longest run, fullscale, at 83 minutes.
 
 The CPU budget of 300 minutes is not met: the run took 331.6 CPU minutes of ngspice. KLU cut the cost of a clock period by about a tenth against the CI run at commit 4231956 (response 8.9 to 9.2 s a period against 9.6 to 9.9 s) and the clkgen runs from 219 to 255 s to 59 to 70 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records (doc/failures/cost_per_period.rst). The block runs of the op-amp in the model bench, its fault reruns and the response bench take 27 minutes together and are the next place to cut. Whether this host runs at the speed of the CI run at commit 5f8cd97 (response 8.0 s a period) was not measured. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 166 minutes of wall time there.
 

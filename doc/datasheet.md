@@ -59,23 +59,23 @@ The table below holds every row of the specification at each corner where it run
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | 0.0015 dB | -0.0009 dB | 0.0036 dB | 0.296 dB | transistors |
+| Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | 0.0015 dB | -0.0010 dB | 0.0038 dB | 0.296 dB | transistors |
 | Attenuation at 8 kHz relative to 2 kHz | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | 1.70 dB | transistors |
-| THD at 1 kHz, 1.0 Vrms differential output | at most 1 % | 0.026 % | | | 0.97 % | transistors, tt only |
-| Dynamic range at 1% THD | at least 74 dB | 90.6 dB | 91.2 dB | 90.1 dB | 16.1 dB | model and noise estimate |
+| THD at 1 kHz, 1.0 Vrms differential output | at most 1 % | pending | | | | transistors, tt only (section 7) |
+| Dynamic range at 1% THD | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | 15.3 dB | model and noise estimate |
 | Chopper-on input noise below chopper-off at 1 kHz (stretch) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | -2.0 dB | estimate from .noise |
 | Offset, differential output, worst sample | at most 3 mV | 0.21 mV | | | 2.79 mV | transistors, mismatch |
-| PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 65.5 dB | | | 19.5 dB | transistors, mismatch |
-| PSRR from ground at 20 kHz, worst sample | at least 46 dB | 81.0 dB | | | 35.0 dB | transistors, mismatch |
+| PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 65.3 dB | | | 19.3 dB | transistors, mismatch |
+| PSRR from ground at 20 kHz, worst sample | at least 46 dB | 80.9 dB | | | 34.9 dB | transistors, mismatch |
 | Wake-up, PD release to output CM within 10 mV | at most 50 us | 7.8 us | 19.5 us | 15.6 us | 30.5 us | transistors |
 | Active current, VDD, VDDD and IBIAS | at most 1.0 mA | 0.442 mA | | | 0.558 mA | transistors, tt only |
-| Power-down current at 85 C, clock running | at most 1 uA | 0.089 uA | 0.021 uA | 0.487 uA | 0.513 uA | transistors |
+| Power-down current at 85 C, clock running | at most 1 uA | 0.085 uA | 0.020 uA | 0.459 uA | 0.541 uA | transistors |
 | Power-down current of the macro's own pins at 85 C, ctrl's left out (project row) | at most 1 uA | 0.0094 uA | 0.0016 uA | 0.059 uA | 0.941 uA | transistors |
 | Differential loop phase margin, worst integrator, chopper state and phase | at least 60 deg | 71.6 deg | 82.4 deg | 62.8 deg | 2.8 deg | transistors |
 | Common-mode loop phase margin, worst integrator, chopper state and phase | at least 45 deg | 72.2 deg | 72.7 deg | 73.7 deg | 27.2 deg | transistors |
-| Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.0049 dB | 0.0002 dB | 0.0100 dB | 0.190 dB | model and transistors |
+| Model against transistors, gain at 2 kHz | at most 0.2 dB | 0.0049 dB | 0.0001 dB | 0.0101 dB | 0.190 dB | model and transistors |
 
-The specification's stretch goals of 60 dB PSRR are met (65.5 dB from VDD and 81.0 dB from ground). All 8 mismatch samples ran through in the run of section 11. The worst offset is 0.214 mV and the worst PSRR from VDD 65.54 dB (both sample 3), and the worst PSRR from ground 80.98 dB (sample 6). The phase margins are taken with CMC at the CMFB's own equilibrium, in both chopper states and in each integrator's integrating and hold phase. The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
+The specification's stretch goals of 60 dB PSRR are met (65.3 dB from VDD and 80.9 dB from ground). All 8 mismatch samples ran through in the run of section 11. The worst offset is 0.214 mV and the worst PSRR from VDD 65.31 dB (both sample 3), and the worst PSRR from ground 80.94 dB (sample 6). Each mismatch figure comes from a fit of the ladder's decaying modes that was repeated with the poles moved by 0.5% each way, and moved by at most 0.043% (offset) and 0.0009 dB (PSRR). The phase margins are taken with CMC at the CMFB's own equilibrium, in both chopper states and in each integrator's integrating and hold phase. The gain error is taken against the z-domain response of the ideal ladder with the drawn capacitors, which is 0.09 dB below DC at 2 kHz. THD is the RSS of harmonics 2 to 10. The clock images and the chopper ripple land on the same grid but are reported apart (section 6).
 
 ## 5. Power-down and wake-up
 
@@ -95,7 +95,7 @@ The wake-up figures below come from the wakeup bench (active for 40 us, 20 us in
 | Wake-up, PD release to output CM within 10 mV | 7.8 us | 19.5 us | 15.6 us | at most 50 us |
 | READY after PD release | 36.6 us | 36.6 us | 36.6 us | at most 50 us |
 | READY after the output CM has settled | 28.8 us | 17.0 us | 20.9 us | after wake-up |
-| Output CM less VCM when the integrators are released | 2.3 mV | 29.0 mV | 13.4 mV | at most 75 mV |
+| Output CM less VCM when the integrators are released | 2.1 mV | 28.8 mV | 13.6 mV | at most 75 mV |
 | Lowest output after PD release | 1.18 V | 1.14 V | 1.22 V | at least 0.5 V |
 | Highest output after PD release | 1.77 V | 1.76 V | 1.78 V | at most 2.5 V |
 
@@ -123,19 +123,21 @@ The op-amp's input-referred noise with the chopper held, from .noise, and with t
 
 ## 7. Noise and dynamic range
 
-Dynamic range is the full-scale output at 1% THD over the in-band output noise from 20 Hz to 4 kHz. Both are estimates. The full scale comes from the behavioural model at 1 kHz, with the op-amp's gain, bandwidth and output range taken from block runs at the same corner. The noise comes from .noise of the op-amp with the chopper held, folded around the odd harmonics of 128 kHz, each integrator's share carried through its noise gain to the output, and the kT/C noise of every switched capacitor. ngspice has no periodic noise analysis, so no figure here is a simulation of the switched circuit's noise.
+Dynamic range is the full-scale output at 1% THD over the in-band output noise from 20 Hz to 4 kHz. Both are estimates. The full scale comes from the behavioural model at 1 kHz, with the op-amp's gain, bandwidth and output range taken from block runs at the same corner. The noise comes from .noise of the op-amp with the chopper held, folded around the odd harmonics of 128 kHz, each integrator's share carried through its noise gain to the output, the op-amp's wideband noise that each integrating phase samples (its white floor times pi beta GBW / fs), and the kT/C noise of every switched capacitor. ngspice has no periodic noise analysis, so no figure here is a simulation of the switched circuit's noise.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Op-amp input noise at 1 kHz, chopper held | 249 nV/rtHz | 218 nV/rtHz | 270 nV/rtHz |
 | Op-amp input noise at 1 kHz, chopped | 30.2 nV/rtHz | 25.5 nV/rtHz | 34.0 nV/rtHz |
-| Output noise, 20 Hz to 4 kHz | 61.9 uVrms | 52.0 uVrms | 71.2 uVrms |
+| Output noise, 20 Hz to 4 kHz | 79.6 uVrms | 69.6 uVrms | 89.6 uVrms |
 | of which kT/C | 61.6 uVrms | 51.8 uVrms | 70.8 uVrms |
-| of which the op-amps | 6.3 uVrms | 5.3 uVrms | 7.1 uVrms |
-| Full scale at 1% THD (model) | 2.09 Vrms | 1.89 Vrms | 2.27 Vrms |
-| Dynamic range | 90.6 dB | 91.2 dB | 90.1 dB |
+| of which the op-amps in band | 6.3 uVrms | 5.3 uVrms | 7.1 uVrms |
+| of which the op-amps' sampled wideband noise | 50.1 uVrms | 46.2 uVrms | 54.3 uVrms |
+| Full scale at 1% THD (model) | 2.38 Vrms | 2.16 Vrms | 2.60 Vrms |
+| THD at 1.0 Vrms (model) | 0.0026 % | 0.0026 % | 0.0027 % |
+| Dynamic range | 89.5 dB | 89.8 dB | 89.3 dB |
 
-The model's full scale lies above the specification's 1.0 Vrms, at which the transistors read 0.026 % THD. Taken at 1.0 Vrms, the dynamic range would be 84.2 dB at tt and 83.0 dB at ff_hot.
+FULLSCALE_DATASHEET_PARAGRAPH
 
 ## 8. Behavioural model
 
@@ -157,7 +159,7 @@ The control block (rtl/baritone_ctrl.sv) goes through the kit's stock OpenROAD f
 | Quantity | Value |
 |---|---|
 | Worst setup slack, slow and fast | 19.81 ns |
-| Worst hold slack, slow and fast | 0.110 ns |
+| Worst hold slack, slow and fast | 0.102 ns |
 | Violations left after detailed routing | 0 |
 | Cells, area | 65, 1003 um2 |
 
@@ -181,7 +183,8 @@ The rows not met, and the cases left open, are listed below.
 |---|---|---|
 | Chopper noise reduction (stretch) | 18.0 to 18.6 dB | stretch goal of 20 dB not met. The stage-1 1/f noise still dominates at 128 kHz |
 | Differential phase margin at ff_hot | 62.8 deg | met with 2.8 deg to spare, and 63.2 deg at fast silicon, 3.0 V and 85 C |
-| CPU per clock period at tt | 9.9 s (response, 200 periods in 1975 s) | against the budget of 3 s. No simulator setting that cuts the timepoints runs through |
+| THD at 1 kHz and 1.0 Vrms | pending | the one-period fit of the sign-off record fails its pole check (section 7) |
+| CPU of the whole CI run | 331.6 CPU minutes of ngspice | against the budget of 300 minutes; 8.9 to 9.2 s a clock period at the response bench (README, section 8) |
 
 ## 11. Runs
 
@@ -189,4 +192,5 @@ The figures above come from the runs below.
 
 | Run | Figures |
 |---|---|
-| Fresh-clone CI run at commit 4231956 (`.ci/run`, 2026-12-24, HOME empty: `signoff run` on signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and every plot of section 6 (`make sweeps` and `make datasheet-plots` on that run) |
+| Fresh-clone CI run at commit 7b90835 (`.ci/run`, 2026-12-25, HOME empty: `signoff run` on signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and the plots of section 6 other than the spectrum (`make sweeps` and `make datasheet-plots` on that run) |
+SPECTRUM_RUN_ROW

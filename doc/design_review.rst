@@ -381,7 +381,11 @@ yet and stand as listed.
        Its first run, at commit 24819c8 on the one-period record, printed
        8.5% and 7.3% THD while the post script failed its fit check, so it
        measured nothing (failure note "Model output stopped short of the
-       rails"); a failed fit check now fails the run.
+       rails"); a failed fit check now fails the run. The run at commit
+       7b90835, with the model's table run out to the rail, confirmed the
+       full scale at ss_cold (0.880% on transistors at 2.155 Vrms against
+       the model's 0.889%) and read 1.006% at tt at 2.380 Vrms against
+       the model's 0.996%, 0.006 points above 1%.
      - model bench, make fullscale-check and its record
    * - F8
      - Some benches drive or load blocks ideally.
@@ -420,9 +424,11 @@ yet and stand as listed.
        THD, but on transistors at 1.0 Vrms it failed its pole check in the
        CI run at commit 137032d (0.098% with a spread of 0.0031% against
        0.001%): over one tone period the modes lie in the span of the
-       harmonics (doc/failures/fullscale_one_period.rst). thd_1k stands on
-       the pending list until the record holds two tone periods or a
-       window after the modes have decayed.
+       harmonics (doc/failures/fullscale_one_period.rst). The same deck
+       run for two tone periods outside CI reads 0.0013% with a spread of
+       0.000001%. thd_1k stands on the pending list until the sign-off
+       record holds two tone periods or a window after the modes have
+       decayed.
      - test_settling_fit.py: the model's record at the bench's timing reads
        within 0.001% of its settled THD, where a plain read of the same
        window gives more than 0.5%

@@ -154,8 +154,9 @@ left the model's peak 9 mV below the transistors' at both corners.
 4. Status
 =========
 
-The model is now slightly optimistic against the transistors at the check's
-level, by 1.7 mV at the peak at tt and 0.04 points of THD. No transistor run
-has been made at the new full scale, where either input reaches 0.20 V below
-VSS at tt. The full-scale check now runs the fullscale deck for two tone
-periods and counts a run whose post script fails its fit check as failed.
+The full-scale check now runs the fullscale deck for two tone periods and
+counts a run whose post script fails its fit check as failed. Its run at
+commit 7b90835, at the new full scale, read 1.006% THD on transistors at
+2.380 Vrms at tt against the model's 0.996%, and 0.880% at 2.155 Vrms at
+ss_cold against the model's 0.889% (Full scale on transistors). At tt either
+input reaches 0.20 V below VSS there.

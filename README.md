@@ -54,7 +54,7 @@ The table below gives each row of the specification's locked limits and the proj
 | ready_time (project) | at most 50 us | 36.6 us | 36.6 us | 36.6 us | transistors | met |
 | ready_after_wake (project) | at least 3.9 us | 28.8 us | 17.0 us | 20.9 us | transistors | met |
 
-The fullscale post fits the ladder's decaying modes over one period of the 1 kHz tone, and on transistors that fit cannot separate the modes from the harmonics: with the poles moved by 0.5% the THD moved by 0.0031%, three times its bound, so thd_1k has no figure and stands on the pending list (doc/failures/fullscale_one_period.rst). The dynamic range takes the model's full scale, 2.38, 2.16 and 2.60 Vrms at tt, ss_cold and ff_hot, over the estimated in-band noise of 79.6, 69.6 and 89.6 uVrms, which now includes the op-amps' sampled wideband noise (doc/failures/model_sampled_noise.rst). FULLSCALE_CHECK_SENTENCE
+The fullscale post fits the ladder's decaying modes over one period of the 1 kHz tone, and on transistors that fit cannot separate the modes from the harmonics: with the poles moved by 0.5% the THD moved by 0.0031%, three times its bound, so thd_1k has no figure and stands on the pending list (doc/failures/fullscale_one_period.rst). The dynamic range takes the model's full scale, 2.38, 2.16 and 2.60 Vrms at tt, ss_cold and ff_hot, over the estimated in-band noise of 79.6, 69.6 and 89.6 uVrms, which now includes the op-amps' sampled wideband noise (doc/failures/model_sampled_noise.rst). `make fullscale-check` at the same commit ran the fullscale deck on transistors for 2.134 ms at the model's 1% level: at ss_cold the transistors read 0.880% THD at 2.155 Vrms (model 0.889%), and at tt 1.006% at 2.380 Vrms (model 0.996%), 0.006 points above 1%, so the full scale is confirmed at ss_cold and lies a little below the model's at tt (doc/fullscale_check.rst). The same deck at 1.0 Vrms at tt (signoff sim of the check's bench at commit c09ae50, outside CI) read 0.0013% THD with a pole spread of 0.000001%, the figure that thd_1k would carry from a two-period record.
 
 Both stability benches hold CMC at the CMFB's own equilibrium, VCMB + (output CM - VCM), and void a run unless CMC lies within 1 mV of it. Every loop is measured in both chopper states and in its integrating and its hold phase, and the worst case is the figure (doc/failures/stability_cmfb_equilibrium.rst). The differential margin leaves 2.8 deg above the 60 deg limit at ff_hot, and the row core_pm_dm of the core configuration (int3 alone, extracted core) reads 71.6, 82.4, 62.8 and 63.2 deg at tt, ss_cold, ff_hot and the fast silicon, 3.0 V, 85 C crossing, 2.8 deg or more above its limit at each. The common-mode margin leaves 27.2 deg.
 

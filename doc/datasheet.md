@@ -109,7 +109,7 @@ The frequency response of the nominal ladder, the model at each corner and the t
 
 ![Frequency response](response.png)
 
-The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, 1 ms window, 1 kHz bins). The harmonics lie 80 dB and more below the tone, the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.0003 %:
+The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, the fullscale deck run for 2.134 ms outside CI, two tone periods from clock period 34 less the fitted decaying modes, 0.5 kHz bins). The harmonics lie 98 dB and more below the tone (THD 0.0013 %, H3 0.0012 %), the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.00002 %:
 
 ![Full-scale spectrum](spectrum.png)
 
@@ -137,7 +137,16 @@ Dynamic range is the full-scale output at 1% THD over the in-band output noise f
 | THD at 1.0 Vrms (model) | 0.0026 % | 0.0026 % | 0.0027 % |
 | Dynamic range | 89.5 dB | 89.8 dB | 89.3 dB |
 
-FULLSCALE_DATASHEET_PARAGRAPH
+The model's full scale was checked on transistors (make fullscale-check at commit 7b90835, schematic with the extracted op-amp and CMFB, 2.134 ms records read over two tone periods). The table below gives the transistor figures beside the model's at the model's 1% input.
+
+| Quantity | tt | ss_cold |
+|---|---|---|
+| Input peak on either input | 1.703 V | 1.541 V |
+| Output, model and transistors | 2.380 and 2.380 Vrms | 2.156 and 2.155 Vrms |
+| THD, model and transistors | 0.996 and 1.006 % | 0.889 and 0.880 % |
+| H3 on transistors | 0.544 % | 0.466 % |
+
+At ss_cold the full scale is confirmed. At tt the transistors read 0.006 points above 1%, so the full scale lies a little below the model's 2.38 Vrms, and the dynamic range at tt is overstated by that difference, which was not measured. At 1.0 Vrms the transistors read 0.0013 % THD at tt on the same 2.134 ms record (section 6), which the sign-off record of one tone period cannot give (thd_1k is pending).
 
 ## 8. Behavioural model
 
@@ -193,4 +202,5 @@ The figures above come from the runs below.
 | Run | Figures |
 |---|---|
 | Fresh-clone CI run at commit 7b90835 (`.ci/run`, 2026-12-25, HOME empty: `signoff run` on signoff/baritone.toml, signoff/core.toml and signoff/crossings.toml) | every figure of sections 4 to 9, the three mismatch rows included (all 8 samples ran through), and the plots of section 6 other than the spectrum (`make sweeps` and `make datasheet-plots` on that run) |
-SPECTRUM_RUN_ROW
+| `signoff sim signoff/extra/fullscale_check.toml fullscale_long --corner tt` at commit c09ae50 (the fullscale deck at 1.0 Vrms for 2.134 ms, outside CI) | the spectrum of section 6 and the THD of 0.0013 % at 1.0 Vrms |
+| `make fullscale-check` at commit 7b90835 (doc/fullscale_check.rst) | the transistor figures at the model's full scale in section 7 |

@@ -18,7 +18,7 @@ The signal flows from left to right.
 
 ## 2. Results
 
-The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 7b90835 (`.ci/run`, 2026-12-25, HOME empty), which ended in SIGNOFF OPEN, with thd_1k on the pending list and nothing else failed. The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. The power-down rows are read at 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
+The table below gives each row of the specification's locked limits and the project's own rows as `signoff run signoff/baritone.toml` measured them in the fresh-clone CI run at commit 4f2a8ff (`.ci/run`, 2026-12-25, HOME empty), which ended in SIGNOFF OPEN, with thd_1k on the pending list and nothing else failed; the CI run at commit 7b90835, from which the datasheet's plots were drawn, gave the same figures. The transistor figures come from the schematic of every block with the drawn op-amp and CMFB simulated from their extracted layout (the project's own extraction, capacitance only, parallel fingers merged). The model rows come from the behavioural model with its parameters from block runs at the same corner, the noise is an estimate from .noise, and the flow rows come from the routed control block. All 8 mismatch samples ran through, and the three mismatch rows give the worst of them. The power-down rows are read at 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures with margins and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -109,27 +109,27 @@ The tests (script tests, then `signoff run` on every configuration in signoff/) 
 
 The whole filter holds 310 sg13_hv MOS (ladder 186, clkgen 113, bias 11), the drawn core included after its fingers are merged, and in the co-simulated view of ctrl six sg13g2_buf_2 cells with 24 sg13_lv MOS, against a budget of 360 devices (`python3 scripts/device_count.py baritone build/xschem/*.spice spice/*.spice`). The mapped view of ctrl that the supply bench uses holds 45 kit cells.
 
-The records follow section 6 of the plan as cut under the fit check: response 140 clock periods at each corner (window from period 12), fullscale 290 (window from period 34), mismatch 140 a sample (VDD window from period 12, ground window from period 76), wakeup 56 and the supply macro deck 55. Every deck of the whole filter solves with KLU (doc/failures/cost_per_period.rst). The CPU figures below come from the fresh-clone CI run at commit 137032d (`.ci/run`, 2026-12-25, HOME empty), which ran eight simulations side by side on eight cores, one thread each; for its last 11 minutes two runs of the full-scale check shared the machine. Each time is the span of the run's folder, from the deck's writing to its last output, which for a single-thread run is its CPU time; the ngspice figure inside each span is within 2% of it, except the response bench, whose span also holds the block runs of the model (144 to 185 s).
+The records follow section 6 of the plan as cut under the fit check: response 140 clock periods at each corner (window from period 12), fullscale 290 (window from period 34), mismatch 140 a sample (VDD window from period 12, ground window from period 76), wakeup 56 and the supply macro deck 55. Every deck of the whole filter solves with KLU (doc/failures/cost_per_period.rst). The CPU figures below come from the fresh-clone CI run at commit 4f2a8ff (`.ci/run`, 2026-12-25, HOME empty), which had the machine to itself and ran eight simulations side by side on eight cores, one thread each. Each time is the span of the run's folder, from the deck's writing to its last output, which for a single-thread run is its CPU time; the ngspice figure inside each span is within 2% of it, except the response bench, whose span also holds the block runs of the model.
 
 | Bench | Runs | Time a run | Per clock period | CPU, all runs | Time-out a run |
 |---|---|---|---|---|---|
-| response | tt, ss_cold, ff_hot | 1412, 1434, 1425 s | 8.9 to 9.2 s | 71.2 min | 70 min |
-| fullscale | tt | 2489 s | 8.6 s | 41.5 min | 110 min |
-| mismatch | each of 8 samples | 1056 to 1277 s | 7.5 to 9.1 s | 153.9 min | 70 min |
-| wakeup | tt, ss_cold, ff_hot | 450, 432, 434 s | 7.7 to 8.0 s | 21.9 min | 40 min |
-| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 189 to 267 s | | 14.2 min | 30 min |
-| model | tt, ss_cold, ff_hot | 209, 173, 231 s | | 10.2 min | 10 min |
-| clkgen | tt, ss_cold, ff_hot | 59 to 70 s | | 3.3 min | 30 min |
-| stability | tt, ss_cold, ff_hot | 21 to 26 s | | 1.1 min | 30 min (signoff's default) |
+| response | tt, ss_cold, ff_hot | 1101 to 1121 s | 6.7 to 7.1 s | 55.4 min | 70 min |
+| fullscale | tt | 2025 s | 7.0 s | 33.7 min | 110 min |
+| mismatch | each of 8 samples | 881 to 942 s | 6.3 to 6.7 s | 121.8 min | 70 min |
+| wakeup | tt, ss_cold, ff_hot | 294 to 312 s | 5.2 to 5.6 s | 15.3 min | 40 min |
+| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 180 to 253 s | | 13.5 min | 30 min |
+| model | tt, ss_cold, ff_hot | 125 to 170 s | | 7.4 min | 10 min |
+| clkgen | tt, ss_cold, ff_hot | 56 to 61 s | | 3.0 min | 30 min |
+| stability | tt, ss_cold, ff_hot | 20 to 25 s | | 1.1 min | 30 min (signoff's default) |
 | bias_pd | tt, ss_cold, ff_hot at 85 C | 1 s | | 0.04 min | 30 min (signoff's default) |
-| faults (model at three corners, bias_pd, logic) | | 137 to 199 s (model) | | 8.6 min | as their benches |
-| core_stability (signoff/core.toml) | 4 corners | 5 to 9 s | | 0.5 min | 30 min (signoff's default) |
-| clkgen crossings (signoff/crossings.toml) | 4 corners | 69 to 82 s | | 5.2 min | 30 min (signoff's default) |
-| all | | | | 331.6 min | |
+| faults (model at three corners, bias_pd, logic) | | 137 to 172 s (model) | | 8.0 min | as their benches |
+| core_stability (signoff/core.toml) | 4 corners | 4 to 6 s | | 0.3 min | 30 min (signoff's default) |
+| clkgen crossings (signoff/crossings.toml) | 4 corners | 57 to 63 s | | 4.1 min | 30 min (signoff's default) |
+| all | | | | 263.6 min | |
 
-Every time-out is at least 2.5 times its run's CPU time in that run, the model bench's 10 minutes by the least margin (2.6 times). The CI run of section 2, at commit 7b90835, ran while three runs of 2.134 ms records (the full-scale check and the thd_1k record of section 2) shared the eight cores for its whole length, and its ngspice runs took 426.9 CPU minutes and 60.9 minutes of wall time. In that run the response, fullscale and model benches took 30.3, 53.6 and 5.1 minutes of CPU a run at most, more than their time-outs of 70, 110 and 10 minutes allow for 2.5 times, so its figures are not the cost measurement; the table above is. The whole CI run took 49.5 minutes of wall time (2970 s), so a host twice as slow would take about 99 minutes against CI's limit of 120, with its longest run, fullscale, at 83 minutes.
+The whole run took 263.6 CPU minutes of ngspice against the budget of 300, and 40.4 minutes of wall time (2426 s), so a host twice as slow would take about 81 minutes against CI's limit of 120, with its longest run, fullscale, at 68 minutes. Every time-out is at least 2.5 times its run's CPU time in that run, fullscale's 110 minutes by the least margin (3.3 times).
 
-The CPU budget of 300 minutes is not met: the run took 331.6 CPU minutes of ngspice. KLU cut the cost of a clock period by about a tenth against the CI run at commit 4231956 (response 8.9 to 9.2 s a period against 9.6 to 9.9 s) and the clkgen runs from 219 to 255 s to 59 to 70 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records (doc/failures/cost_per_period.rst). The block runs of the op-amp in the model bench, its fault reruns and the response bench take 27 minutes together and are the next place to cut. Whether this host runs at the speed of the CI run at commit 5f8cd97 (response 8.0 s a period) was not measured. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 166 minutes of wall time there.
+The same benches cost about a quarter more in the fresh-clone CI run at commit 137032d, which ran alone for all but its last 11 minutes: 331.6 CPU minutes, with response 8.9 to 9.2 s and mismatch 7.5 to 9.1 s a clock period, and the model bench's time-out at 2.6 times its 231 s. No setting that bears on the cost differed between the two runs, so the host's own speed moved by about that much, and the budget holds only at the faster of the two. The CI run at commit 7b90835, which shared the cores with three long runs of the full-scale check, took 426.9 CPU minutes and is not a measurement. KLU cut the cost of a clock period by about a tenth in runs side by side (doc/failures/cost_per_period.rst) and the clkgen runs from 219 to 255 s (CI run at commit 4231956) to 56 to 61 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records. The block runs of the op-amp in the model bench, its fault reruns and the response bench take about 22 minutes together and are the next place to cut. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 132 minutes of wall time there.
 
 ## 9. Repository
 

@@ -22,11 +22,6 @@ Vsrcn      srcn       0         1.5
 .save v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
 +     v(xdut.ch1) v(xdut.ch1b) v(xdut.ch2) v(xdut.ch2b)
 
-* KLU solves the same equations as Sparse at about an eighth less CPU a
-* clock period of the whole filter (see the note on the CPU cost of a
-* whole-filter clock period). The decks of ctrl alone stay on Sparse.
-.option klu
-
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------

@@ -6,6 +6,11 @@
 
 .include spice/baritone.spice
 
+* KLU solves the same equations as Sparse at about a tenth less CPU a clock
+* period of the whole filter. The decks of ctrl alone, which do not include
+* this fixture, stay on Sparse, because KLU slows them down many times.
+.option klu
+
 * ----------------------------------------------------------------------------
 * Pin meters
 * ----------------------------------------------------------------------------

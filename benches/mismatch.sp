@@ -30,11 +30,6 @@ Vsrcn      srcn       0         1.5
 
 .save v(outp) v(outn)
 
-* KLU solves the same equations as Sparse at about an eighth less CPU a
-* clock period of the whole filter (see the note on the CPU cost of a
-* whole-filter clock period). The decks of ctrl alone stay on Sparse.
-.option klu
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,11 +24,6 @@ Vn8k       srcn       tonen     sin(0 -0.212 8k)
 
 .save v(srcp) v(srcn) v(outp) v(outn)
 
-* KLU solves the same equations as Sparse at about an eighth less CPU a
-* clock period of the whole filter (see the note on the CPU cost of a
-* whole-filter clock period). The decks of ctrl alone stay on Sparse.
-.option klu
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,11 +23,6 @@ Vsrcn      srcn       0         1.5
 
 .save i(vi_vdd) i(vi_vddd) i(vi_ibias) i(vi_vcm) i(vi_inp) i(vi_inn) v(xdut.ch1)
 
-* KLU solves the same equations as Sparse at about an eighth less CPU a
-* clock period of the whole filter (see the note on the CPU cost of a
-* whole-filter clock period). The decks of ctrl alone stay on Sparse.
-.option klu
-
 .control
 * The transient starts from zero node voltages with PD high, as at power-up,
 * because the DC operating point of the parked latches does not converge.

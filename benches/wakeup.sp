@@ -21,11 +21,6 @@ Vtonen     srcn       common    sin(0 -0.35 1k)
 
 .save v(outp) v(outn) v(ready) v(xdut.rst)
 
-* KLU solves the same equations as Sparse at about an eighth less CPU a
-* clock period of the whole filter (see the note on the CPU cost of a
-* whole-filter clock period). The decks of ctrl alone stay on Sparse.
-.option klu
-
 .control
 set wr_singlescale
 set wr_vecnames

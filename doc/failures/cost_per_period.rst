@@ -85,8 +85,9 @@ macro deck ran through at tt, 27 C and 85 C (212 s and 206 s of CPU), but
 its deck of ctrl alone, as mapped kit cells, had not ended after 13 minutes
 of CPU on its 78 us record, where it took 86.5 s on Sparse in the run at tt
 that followed. Why KLU slows that small deck was not looked into. So the sign-off settings stay on
-Sparse, and every deck of the whole filter (response, fullscale, mismatch,
-wakeup, clkgen and the supply's macro deck) sets ``.option klu`` itself.
+Sparse, and the bench fixture that every deck of the whole filter includes
+(response, fullscale, mismatch, wakeup, clkgen and the supply's macro deck)
+sets ``.option klu``; the decks of ctrl alone do not include it.
 The response record's lead-in was cut from 32 to 12 clock periods after its
 window, read from period 12 on the recorded tt case, passed the fit check
 with a spread of 9e-5 dB against a bound of 0.01 dB and agreed within

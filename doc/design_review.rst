@@ -489,3 +489,10 @@ The changes of the plan that followed the review above were read once more.
        reruns and the response bench, about 22 minutes together) are the
        next place to cut.
      - CPU table in the README
+   * - G6
+     - The datasheet's chopper ripple, supply order and dynamic range held
+       under narrower conditions than stated.
+     - fixed
+     - Its sections 6, 7 and 10, and the README's results and pins
+       tables, now state those conditions.
+     - datasheet and README text

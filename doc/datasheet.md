@@ -62,7 +62,7 @@ The table below holds every row of the specification at each corner where it run
 | Gain error at 2 kHz against the nominal ladder | within ±0.3 dB | 0.0015 dB | -0.0010 dB | 0.0038 dB | 0.296 dB | transistors |
 | Attenuation at 8 kHz relative to 2 kHz | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | 1.70 dB | transistors |
 | THD at 1 kHz, 1.0 Vrms differential output | at most 1 % | pending | | | | transistors, tt only (section 7) |
-| Dynamic range at 1% THD | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | 15.3 dB | model and noise estimate |
+| Dynamic range at 1% THD, with the inputs beyond the rails (section 7) | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | 15.3 dB | model and noise estimate |
 | Chopper-on input noise below chopper-off at 1 kHz (stretch) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | -2.0 dB | estimate from .noise |
 | Offset, differential output, worst sample | at most 3 mV | 0.21 mV | | | 2.79 mV | transistors, mismatch |
 | PSRR from VDD at 20 kHz, worst sample | at least 46 dB | 65.3 dB | | | 19.3 dB | transistors, mismatch |
@@ -109,9 +109,11 @@ The frequency response of the nominal ladder, the model at each corner and the t
 
 ![Frequency response](response.png)
 
-The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, the fullscale deck run for 2.134 ms outside CI, two tone periods from clock period 34 less the fitted decaying modes, 0.5 kHz bins). The harmonics lie 98 dB and more below the tone (THD 0.0013 %, H3 0.0012 %), the clock images at 256 kHz and 512 kHz reach 0.41 % and the chopper ripple at 128 kHz reads 0.00002 %:
+The spectrum of the differential output at 1 kHz and 1.0 Vrms (transistors, tt, the fullscale deck run for 2.134 ms outside CI, two tone periods from clock period 34 less the fitted decaying modes, 0.5 kHz bins). The harmonics lie 98 dB and more below the tone (THD 0.0013 %, H3 0.0012 %), the clock images at 256 kHz and 512 kHz reach 0.41 %, and the chopper ripple at 128 kHz reads 0.00002 % in this run, which has no mismatch, so no op-amp has an offset to chop:
 
 ![Full-scale spectrum](spectrum.png)
+
+On a chip each op-amp's offset is chopped to the output as a component at 128 kHz, which this spectrum does not show. No figure of this datasheet gives that component, since the mismatch runs of section 4 fit a level of their own at each sampling point of the chopper period and report the mean over the period.
 
 The wake-up at tt (transistors): PD falls at time zero, after 40 us active and 20 us in PD:
 
@@ -136,6 +138,8 @@ Dynamic range is the full-scale output at 1% THD over the in-band output noise f
 | Full scale at 1% THD (model) | 2.38 Vrms | 2.16 Vrms | 2.60 Vrms |
 | THD at 1.0 Vrms (model) | 0.0026 % | 0.0026 % | 0.0027 % |
 | Dynamic range | 89.5 dB | 89.8 dB | 89.3 dB |
+
+This full scale lies beyond the input range of section 2. At tt it needs 1.703 V peak on either input about the 1.5 V common mode (the table below), so each input pin swings from -0.20 V to 3.20 V, below VSS, and the output is 2.4 times the 1.0 Vrms differential full scale of section 2; at ss_cold the 1.541 V peak takes each input from -0.04 V to 3.04 V, beyond both rails. At that 1.0 Vrms full scale, over the noise of the table above, the dynamic range is 82.0, 83.1 and 81.0 dB at tt, ss_cold and ff_hot, which still meets the 74 dB limit.
 
 The model's full scale was checked on transistors (make fullscale-check at commit 7b90835, schematic with the extracted op-amp and CMFB, 2.134 ms records read over two tone periods). The table below gives the transistor figures beside the model's at the model's 1% input.
 
@@ -180,7 +184,7 @@ The op-amp and its CMFB are drawn by one KLayout script from the kit's PCells, w
 
 ## 10. Application information
 
-- PD must be high while the supplies ramp, so that the control block starts from its cleared state. It may be released once VDD, VDDD, VCM, IBIAS and CLK are stable.
+- VDDD must be up no later than VDD and stay up while VDD is. PD reaches the core from the control block on VDDD through level shifters, so with VDD up and VDDD down the core is not powered down, whatever PD is: it stays biased with its phases stopped. PD must be high while the supplies ramp, so that the control block starts from its cleared state. It may be released once VDD, VDDD, VCM, IBIAS and CLK are stable.
 - IBIAS expects a 10 uA current sunk into the pin from a mirror on VDD. PD opens the IBIAS path, so the source must tolerate its output going open.
 - VCM must hold 1.5 V at the macro and carries the reset and precharge currents at each PD release.
 - CLK must run during PD release and wake-up, since the sequence counts its edges. The current in PD was measured with CLK running.

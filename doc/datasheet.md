@@ -139,7 +139,7 @@ Dynamic range is the full-scale output at 1% THD over the in-band output noise f
 | THD at 1.0 Vrms (model) | 0.0026 % | 0.0026 % | 0.0027 % |
 | Dynamic range | 89.5 dB | 89.8 dB | 89.3 dB |
 
-This full scale lies beyond the input range of section 2. At tt it needs 1.703 V peak on either input about the 1.5 V common mode (the table below), so each input pin swings from -0.20 V to 3.20 V, below VSS, and the output is 2.4 times the 1.0 Vrms differential full scale of section 2; at ss_cold the 1.541 V peak takes each input from -0.04 V to 3.04 V, beyond both rails. At that 1.0 Vrms full scale, over the noise of the table above, the dynamic range is 82.0, 83.1 and 81.0 dB at tt, ss_cold and ff_hot, which still meets the 74 dB limit.
+This full scale lies beyond the inputs' range. At tt it needs 1.703 V peak on either input about the 1.5 V common mode (transistors, make fullscale-check at commit 7b90835, table below), so each input pin swings from -0.20 V to 3.20 V, below VSS, at 2.4 times the 1.0 Vrms differential full scale of section 2; at ss_cold the 1.541 V peak takes each input from -0.04 V to 3.04 V, beyond both rails. At that 1.0 Vrms full scale, over the noise estimate of the table above (CI run at commit 7b90835), the dynamic range is 82.0, 83.1 and 81.0 dB at tt, ss_cold and ff_hot, which still meets the 74 dB limit.
 
 The model's full scale was checked on transistors (make fullscale-check at commit 7b90835, schematic with the extracted op-amp and CMFB, 2.134 ms records read over two tone periods). The table below gives the transistor figures beside the model's at the model's 1% input.
 

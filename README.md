@@ -111,25 +111,25 @@ The whole filter holds 310 sg13_hv MOS (ladder 186, clkgen 113, bias 11), the dr
 
 The records follow section 6 of the plan as cut under the fit check: response 140 clock periods at each corner (window from period 12), fullscale 290 (window from period 34), mismatch 140 a sample (VDD window from period 12, ground window from period 76), wakeup 56 and the supply macro deck 55. Every deck of the whole filter solves with KLU (doc/failures/cost_per_period.rst). The CPU figures below come from the fresh-clone CI run at commit 4f2a8ff (`.ci/run`, 2026-12-25, HOME empty), which had the machine to itself and ran eight simulations side by side on eight cores, one thread each. Each time is the span of the run's folder, from the deck's writing to its last output, which for a single-thread run is its CPU time; the ngspice figure inside each span is within 2% of it, except the response bench, whose span also holds the block runs of the model.
 
-| Bench | Runs | Time a run | Per clock period | CPU, all runs | Time-out a run |
-|---|---|---|---|---|---|
-| response | tt, ss_cold, ff_hot | 1101 to 1121 s | 6.7 to 7.1 s | 55.4 min | 70 min |
-| fullscale | tt | 2025 s | 7.0 s | 33.7 min | 110 min |
-| mismatch | each of 8 samples | 881 to 942 s | 6.3 to 6.7 s | 121.8 min | 70 min |
-| wakeup | tt, ss_cold, ff_hot | 294 to 312 s | 5.2 to 5.6 s | 15.3 min | 40 min |
-| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 180 to 253 s | | 13.5 min | 30 min |
-| model | tt, ss_cold, ff_hot | 125 to 170 s | | 7.4 min | 10 min |
-| clkgen | tt, ss_cold, ff_hot | 56 to 61 s | | 3.0 min | 30 min |
-| stability | tt, ss_cold, ff_hot | 20 to 25 s | | 1.1 min | 30 min (signoff's default) |
-| bias_pd | tt, ss_cold, ff_hot at 85 C | 1 s | | 0.04 min | 30 min (signoff's default) |
-| faults (model at three corners, bias_pd, logic) | | 137 to 172 s (model) | | 8.0 min | as their benches |
-| core_stability (signoff/core.toml) | 4 corners | 4 to 6 s | | 0.3 min | 30 min (signoff's default) |
-| clkgen crossings (signoff/crossings.toml) | 4 corners | 57 to 63 s | | 4.1 min | 30 min (signoff's default) |
-| all | | | | 263.6 min | |
+| Bench | Runs | Time a run | Per clock period | CPU, all runs | CPU, all runs, at 9361bd1 | Time-out a run |
+|---|---|---|---|---|---|---|
+| response | tt, ss_cold, ff_hot | 1101 to 1121 s | 6.7 to 7.1 s | 55.4 min | 69.0 min | 70 min |
+| fullscale | tt | 2025 s | 7.0 s | 33.7 min | 40.7 min | 110 min |
+| mismatch | each of 8 samples | 881 to 942 s | 6.3 to 6.7 s | 121.8 min | 146.5 min | 70 min |
+| wakeup | tt, ss_cold, ff_hot | 294 to 312 s | 5.2 to 5.6 s | 15.3 min | 16.9 min | 40 min |
+| supply (three decks) | tt at 27 C and 85 C, ss_cold and ff_hot at 85 C | 180 to 253 s | | 13.5 min | 15.6 min | 30 min |
+| model | tt, ss_cold, ff_hot | 125 to 170 s | | 7.4 min | 9.9 min | 10 min |
+| clkgen | tt, ss_cold, ff_hot | 56 to 61 s | | 3.0 min | 3.6 min | 30 min |
+| stability | tt, ss_cold, ff_hot | 20 to 25 s | | 1.1 min | 1.2 min | 30 min (signoff's default) |
+| bias_pd | tt, ss_cold, ff_hot at 85 C | 1 s | | 0.04 min | 0.05 min | 30 min (signoff's default) |
+| faults (model at three corners, bias_pd, logic) | | 137 to 172 s (model) | | 8.0 min | 8.4 min | as their benches |
+| core_stability (signoff/core.toml) | 4 corners | 4 to 6 s | | 0.3 min | 0.4 min | 30 min (signoff's default) |
+| clkgen crossings (signoff/crossings.toml) | 4 corners | 57 to 63 s | | 4.1 min | 5.2 min | 30 min (signoff's default) |
+| all | | | | 263.6 min | 317.5 min | |
 
 The whole run took 263.6 CPU minutes of ngspice against the budget of 300, and 40.4 minutes of wall time (2426 s), so a host twice as slow would take about 81 minutes against CI's limit of 120, with its longest run, fullscale, at 68 minutes. Every time-out is at least 2.5 times its run's CPU time in that run, fullscale's 110 minutes by the least margin (3.3 times).
 
-The same benches cost about a quarter more in the fresh-clone CI run at commit 137032d, which ran alone for all but its last 11 minutes: 331.6 CPU minutes, with response 8.9 to 9.2 s and mismatch 7.5 to 9.1 s a clock period, and the model bench's time-out at 2.6 times its 231 s. No setting that bears on the cost differed between the two runs, so the host's own speed moved by about that much, and the budget holds only at the faster of the two. The CI run at commit 7b90835, which shared the cores with three long runs of the full-scale check, took 426.9 CPU minutes and is not a measurement. KLU cut the cost of a clock period by about a tenth in runs side by side (doc/failures/cost_per_period.rst) and the clkgen runs from 219 to 255 s (CI run at commit 4231956) to 56 to 61 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records. The block runs of the op-amp in the model bench, its fault reruns and the response bench take about 22 minutes together and are the next place to cut. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 132 minutes of wall time there.
+The column at 9361bd1 comes from the fresh-clone CI run at that commit (`.ci/run`, 2026-12-25, HOME empty, the machine to itself), measured the same way: 317.5 CPU minutes, over the budget of 300, and 48.5 minutes of wall time. Its runs took response 1346 to 1400 s (8.6 to 8.8 s a clock period in the response deck), fullscale 2441 s, mismatch 1008 to 1201 s and the model bench 178 to 217 s, so every time-out stayed at least 2.5 times its run's CPU, fullscale's by the least (2.7 times), and the model bench's at 2.8 times. The same benches cost about a quarter more in the fresh-clone CI run at commit 137032d, which ran alone for all but its last 11 minutes: 331.6 CPU minutes, with response 8.9 to 9.2 s and mismatch 7.5 to 9.1 s a clock period, and the model bench's time-out at 2.6 times its 231 s. No setting that bears on the cost differed among the three runs (every whole-filter deck of the run at 9361bd1 logged KLU as its solver), so the host's own speed moved by about that much, and the budget holds only at the fastest of the three. The CI run at commit 7b90835, which shared the cores with three long runs of the full-scale check, took 426.9 CPU minutes and is not a measurement. KLU cut the cost of a clock period by about a tenth in runs side by side (doc/failures/cost_per_period.rst) and the clkgen runs from 219 to 255 s (CI run at commit 4231956) to 56 to 61 s, and the cut lead-ins took 180 response, 95 fullscale and 320 mismatch periods out against that run. Raising chgtol, the one setting found that halves the cost, stops the full records. The block runs of the op-amp in the model bench, its fault reruns and the response bench take about 22 minutes together and are the next place to cut. A 2-core machine remains out of reach until the cost per clock period falls: the same run would need at least 132 minutes of wall time there.
 
 ## 9. Repository
 

@@ -197,7 +197,7 @@ The rows not met, and the cases left open, are listed below.
 | Chopper noise reduction (stretch) | 18.0 to 18.6 dB | stretch goal of 20 dB not met. The stage-1 1/f noise still dominates at 128 kHz |
 | Differential phase margin at ff_hot | 62.8 deg | met with 2.8 deg to spare, and 63.2 deg at fast silicon, 3.0 V and 85 C |
 | THD at 1 kHz and 1.0 Vrms | pending | the one-period fit of the sign-off record fails its pole check (section 7) |
-| CPU of the whole CI run | 263.6 CPU minutes of ngspice (331.6 in an earlier run on a slower spell of the host) | within the budget of 300 minutes at the faster of the two; 6.7 to 7.1 s a clock period at the response bench (README, section 8) |
+| CPU of the whole CI run | 263.6 CPU minutes of ngspice at commit 4f2a8ff, 331.6 at 137032d and 317.5 at 9361bd1, the last two on slower spells of the host | within the budget of 300 minutes in the fastest of the three runs only; 6.7 to 8.8 s a clock period at the response bench (README, section 8) |
 
 ## 11. Runs
 

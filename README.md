@@ -25,7 +25,7 @@ The table below gives each row of the specification's locked limits and the proj
 | gain_2k (gain error at 2 kHz against nominal) | within ±0.3 dB | 0.0015 dB | -0.0010 dB | 0.0038 dB | transistors | met |
 | stopband (8 kHz below 2 kHz) | at least 15 dB | 16.71 dB | 16.72 dB | 16.70 dB | transistors | met |
 | thd_1k (1 kHz, 1.0 Vrms out) | at most 1 % | no figure | | | transistors | pending: the one-period fit fails its pole check (0.098 % with a spread of 0.0031 %) |
-| dynamic_range (1% THD over in-band noise; at the 1% THD level the inputs go beyond the rails, datasheet section 7) | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | model and estimate | met |
+| dynamic_range (1% THD over in-band noise; the inputs go beyond the rails at that level, datasheet section 7) | at least 74 dB | 89.5 dB | 89.8 dB | 89.3 dB | model and estimate | met |
 | chopper_noise (stretch, chopper off less on at 1 kHz) | at least 20 dB | 18.3 dB | 18.6 dB | 18.0 dB | estimate | stretch not met |
 | offset (worst of 8 samples) | at most 3 mV | 0.21 mV | | | transistors, mismatch | met |
 | psrr_vdd (worst of 8 samples, 20 kHz) | at least 46 dB | 65.3 dB | | | transistors, mismatch | met, stretch 60 dB met |
